@@ -1,0 +1,42 @@
+* lna_bias: ibias mirror, wide-swing replica, vcas branch, detector sinks
+
+.subckt lna_bias ibias vg vcas idet idetref test_en vdd vss
+
+* ibias input, six pmos units of 4/1 um. Every pmos current leg of the
+* bias and the dac is a whole number of these units
+xp0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+
+* replica of the cascode pair at 1:18 (4 fingers of 14 um each), fed by
+* the dac at vg. m1r's gate is tied to m2r's drain, so vds of m1r is set
+* by vcas exactly as for m1, and m1 copies m1r's current at every code
+xm1r xr vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=56 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8 l=0.15 w=56 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+
+* vcas branch: one finger of m2 at m2's current density over a poly
+* resistor, so vcas sits 0.5 V above m2's source. The drop holds vds of m1
+* well past the knee of the short device at every corner, and is kept
+* well below vgs so the dac keeps its headroom at 1.62 V and -40 C
+xpc vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=116 nf=29 ad=17.4 as=17.4 pd=128.7 ps=128.7
+xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8 l=0.15 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xrc xc vss vss sky130_fd_pr__res_high_po w=1.41 l=20.9
+
+* detector bias: 10 uA into an nmos diode, mirrored into one sink per follower
+xpd nd0 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpden nd test_en_b nd0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmndoff nd test_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1 ns1 nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmsw1 idet test_en ns1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2 ns2 nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmsw2 idetref test_en ns2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* test_en inverter
+xpi test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+cwvg vg vss 20f
+cwvcas vcas vss 20f
+cwibias ibias vss 30f
+
+.ends lna_bias

@@ -1,0 +1,36 @@
+* lna_dac: 4-bit binary-weighted current dac into the replica
+
+.subckt lna_dac ibias trim0 trim1 trim2 trim3 iout vdd vss
+
+* base current, 70 units (233 uA at 20 uA ibias), sets code 0 at 0.6 of
+* the code-8 current
+xpb iout ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=280 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.9
+
+* binary units, 6 units (20 uA) an lsb, so a step moves the replica
+* current by 5 percent of its code-8 value
+xpu0 n0 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xpu1 n1 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xpu2 n2 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=96 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
+xpu3 n3 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=192 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+
+* code switches, widths scaled with the weight so each drops under 20 mV
+xps0 iout b0 n0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps1 iout b1 n1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps2 iout b2 n2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps3 iout b3 n3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* switch inverters, trim high turns its unit on
+xpi0 b0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni0 b0 trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi1 b1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni1 b1 trim1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi2 b2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni2 b2 trim2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi3 b3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni3 b3 trim3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+cwiout iout vss 30f
+cwibias ibias vss 40f
+
+.ends lna_dac

@@ -1,0 +1,38 @@
+* detect: gain read through the test pin against the gain at rfout, -30 dBm
+
+.include ../spice/lna.sp
+.param code=8 alpha=1.0 pin_dbm=-30 f0=2.44e9
+.param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
+
+vdd vdd 0 {vdd}
+bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}
+vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3 0 {vdd*floor(code/8)}
+vtest_en test_en 0 {vdd}
+vsel0 test_sel0 0 0
+vsel1 test_sel1 0 0
+ratest atest 0 10meg
+catest atest 0 5p
+
+* tone off until 20 ns, then -30 dBm available from 50 ohm
+vtone src 0 dc 0 sin(0 {emf} {f0} 20n)
+rsource src rfin 50
+rload rfout 0 50
+
+xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
+
+.save v(atest) v(rfout)
+.tran 20p 260n 0 20p
+
+.meas tran tone_off avg v(atest) from=5n to=20n
+.meas tran tone_on avg v(atest) from=220n to=260n
+.meas tran rfout_pp pp v(rfout) from=240n to=260n
+
+.control
+run
+wrdata detect.txt tone_off tone_on rfout_pp
+.endc
+
+.end

@@ -1,0 +1,39 @@
+* device: f_k of the bare input device at its operating point in the lna
+
+.include ../spice/lna.sp
+.param code=8 alpha=1.0
+
+vdd vdd 0 {vdd}
+bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}
+vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3 0 {vdd*floor(code/8)}
+vtest_en test_en 0 0
+vsel0 test_sel0 0 0
+vsel1 test_sel1 0 0
+ratest atest 0 10meg
+catest atest 0 5p
+rsource rfin 0 50
+rload rfout 0 50
+xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
+
+* bare copy of xm1 in lna_cascode with the gate poly of xrg in lna_top
+xbare drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1008 nf=72 ad=146.2 as=150.2 pd=1029 ps=1057
+xrgbare port1 gate sky130_fd_pr__res_generic_po w=10 l=4.3
+vport1 port1 0 dc 0.7 ac 1 portnum 1 z0 50
+vport2 drain 0 dc 0.5 ac 1 portnum 2 z0 50
+
+.control
+op
+let vgs = v(xlna.g1) - v(xlna.s)
+let vds = v(xlna.xcore.xcascode.x) - v(xlna.s)
+print vgs vds
+alter vport1 dc = vgs
+alter vport2 dc = vds
+sp lin 400 0.05e9 12e9
+let Rbase = 50
+wrs2p bare.s2p
+.endc
+
+.end

@@ -1,7 +1,7 @@
 * detect: gain read through the test pin against the gain at rfout, -30 dBm
 
 .include ../spice/lna.sp
-.param code=8 alpha=1.0 pin_dbm=-30 f0=2.44e9
+.param code=8 alpha=0.77 pin_dbm=-30 f0=2.44e9
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 
 vdd vdd 0 {vdd}
@@ -23,16 +23,16 @@ rload rfout 0 50
 
 xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
 
+.options method=trap reltol=1e-5
 .save v(atest) v(rfout)
 .tran 20p 260n 0 20p
 
-.meas tran tone_off avg v(atest) from=5n to=20n
-.meas tran tone_on avg v(atest) from=220n to=260n
-.meas tran rfout_pp pp v(rfout) from=240n to=260n
-
 .control
 run
-wrdata detect.txt tone_off tone_on rfout_pp
+meas tran tone_off avg v(atest) from=5n to=20n
+meas tran tone_on avg v(atest) from=220n to=260n
+meas tran rfout_pp pp v(rfout) from=240n to=260n
+print tone_off tone_on rfout_pp > detect.txt
 .endc
 
 .end

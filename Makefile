@@ -1,0 +1,31 @@
+CORNER ?= tt
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+.PHONY: setup tables sparams trim detect test
+
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test]"
+	touch $@
+
+tables: setup
+	$(PYTHON) -m lna.tables --out tables --jobs 2
+
+sparams: setup
+	signoff sim signoff/lna.toml sparams --corner $(CORNER)
+
+trim: setup
+	signoff sim signoff/lna.toml trim --corner $(CORNER)
+
+detect: setup
+	signoff sim signoff/lna.toml detect --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

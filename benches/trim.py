@@ -62,9 +62,9 @@ rload rfout 0 50
 while code_value < 16
   alterparam code = $&code_value
   reset
-  tran 20p 200n 0 20p
+  tran 20p 170n 0 20p
   meas tran tone_off avg v(atest) from=5n to=20n
-  meas tran tone_on avg v(atest) from=170n to=200n
+  meas tran tone_on avg v(atest) from=145n to=170n
   let shift_uv = (tone_on - tone_off)*1e6
   echo "reading $&code_value $&tone_off $&shift_uv"
   let code_value = code_value + 1

@@ -18,7 +18,7 @@ xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8 l=0.15 w=56 nf=4 ad=8.12 as=12.18 pd
 * well below vgs so the dac keeps its headroom at 1.62 V and -40 C
 xpc vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=116 nf=29 ad=17.4 as=17.4 pd=128.7 ps=128.7
 xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8 l=0.15 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xrc xc vss vss sky130_fd_pr__res_high_po w=1.41 l=20.9
+xrc xc vss vss sky130_fd_pr__res_high_po w=1.41 l=21.8
 
 * detector bias: 10 uA into an nmos diode, mirrored into one sink per follower
 xpd nd0 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16

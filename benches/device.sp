@@ -19,18 +19,25 @@ rload rfout 0 50
 xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
 
 * bare copy of xm1 in lna_cascode with the gate poly of xrg in lna_top
-xbare drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1008 nf=72 ad=146.2 as=150.2 pd=1029 ps=1057
-xrgbare port1 gate sky130_fd_pr__res_generic_po w=10 l=4.3
-vport1 port1 0 dc 0.7 ac 1 portnum 1 z0 50
-vport2 drain 0 dc 0.5 ac 1 portnum 2 z0 50
+xbare drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1044 nf=72 ad=151.4 as=155.6 pd=1065 ps=1094
+xrgbare port1 gate sky130_fd_pr__res_generic_po w=10 l=4.45
+* port sources carry their 50 ohm at dc too, so the bias comes in through tees
+vgate gatebias 0 0.7
+vdrain drainbias 0 0.5
+lgate gatebias port1 1
+ldrain drainbias drain 1
+cgate port1 gport 1
+cdrain drain dport 1
+vport1 gport 0 dc 0 ac 1 portnum 1 z0 50
+vport2 dport 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 op
 let vgs = v(xlna.g1) - v(xlna.s)
 let vds = v(xlna.xcore.xcascode.x) - v(xlna.s)
 print vgs vds
-alter vport1 dc = vgs
-alter vport2 dc = vds
+alter vgate dc = vgs
+alter vdrain dc = vds
 sp lin 400 0.05e9 12e9
 let Rbase = 50
 wrs2p bare.s2p

@@ -114,6 +114,8 @@ def main():
     result = trim.pick(gains, G_TYP_DB)
     for code, gain in gains:
         print(f"read_gain_code{code}_db = {gain:.4f}")
+    steps = [abs(high - low) for (_, low), (_, high) in zip(gains, gains[1:])]
+    print(f"step_max_db = {max(steps):.4f}")
     for line in result.report():
         print(line)
 

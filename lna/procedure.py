@@ -1,13 +1,13 @@
 """Constants of the production trim procedure."""
 
 # detector constant c = a / n, fitted once at the typical corner from the
-# shift (5.677 mV) and the rfout peak (44.75 mV) of
+# shift (6.266 mV) and the rfout peak (47.11 mV) of
 # `signoff sim signoff/lna.toml detect --corner tt`
-DETECTOR_CONSTANT = 0.5564
+DETECTOR_CONSTANT = 0.5568
 
 # S21 of the typical corner at code 8, 27 C and 1.8 V, from
 # `signoff sim signoff/lna.toml sparams --corner tt`
-G_TYP_DB = 13.044
+G_TYP_DB = 13.498
 
 TONE_DBM = -30.0
 PROCEDURE_TEMP_C = 27.0

@@ -6,18 +6,18 @@
 * bias and the dac is a whole number of these units
 xp0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* replica of the cascode pair at 1:18 (4 fingers of 14 um each), fed by
+* replica of the cascode pair at 1:18 (4 fingers of 14.5 um each), fed by
 * the dac at vg. m1r's gate is tied to m2r's drain, so vds of m1r is set
 * by vcas exactly as for m1, and m1 copies m1r's current at every code
-xm1r xr vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=56 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8 l=0.15 w=56 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+xm1r xr vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=58 nf=4 ad=8.41 as=12.61 pd=59.16 ps=88.74
+xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8 l=0.15 w=58 nf=4 ad=8.41 as=12.61 pd=59.16 ps=88.74
 
 * vcas branch: one finger of m2 at m2's current density over a poly
 * resistor, so vcas sits 0.5 V above m2's source. The drop holds vds of m1
 * well past the knee of the short device at every corner, and is kept
 * well below vgs so the dac keeps its headroom at 1.62 V and -40 C
 xpc vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=116 nf=29 ad=17.4 as=17.4 pd=128.7 ps=128.7
-xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8 l=0.15 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8 l=0.15 w=14.5 nf=1 ad=4.205 as=4.205 pd=29.58 ps=29.58
 xrc xc vss vss sky130_fd_pr__res_high_po w=1.41 l=21.8
 
 * detector bias: 10 uA into an nmos diode, mirrored into one sink per follower

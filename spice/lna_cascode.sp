@@ -2,15 +2,18 @@
 
 .subckt lna_cascode d g1 g2 s vss
 
-* input device, 72 fingers of 14 um at L 0.15. Taken on the f_k = 2.2 GHz
-* contour of the device tables at vds 0.5 V and 7 mA (gm near 80 mS,
-* cgg near 0.7 pF), where the finger width and count give Rg near 20 ohm
-* from one-end gate contact; f_k falls with vds, so vcas sets vds, not vgs
-xm1 x g1 s vss sky130_fd_pr__nfet_01v8 l=0.15 w=1008 nf=72 ad=146.2 as=150.2 pd=1029 ps=1057
+* input device, 72 fingers of 14.5 um at L 0.15 (shortest L for the highest
+* fT). The device tables put the 2.2 GHz f_k contour at 14.2 to 14.3 um
+* fingers for vds 0.5 V and gm/ID 12.5 to 15, and f_k does not depend on the
+* finger count, so 14.5 um sits just inside it. vds is held at 0.5 V because
+* the vcas branch can keep it there at every corner. 72 fingers give Cg near
+* 1.3 pF and gm near 100 mS at 7 mA (gm/ID 14), and Rg of 21.6 ohm with
+* one-end contact
+xm1 x g1 s vss sky130_fd_pr__nfet_01v8 l=0.15 w=1044 nf=72 ad=151.4 as=155.6 pd=1065 ps=1094
 
 * cascode, same fingers as m1 so the pair shares diffusion; its gate is
 * contacted at both ends, so Rg2 is a quarter of Rg
-xm2 d g2 x vss sky130_fd_pr__nfet_01v8 l=0.15 w=1008 nf=72 ad=146.2 as=150.2 pd=1029 ps=1057
+xm2 d g2 x vss sky130_fd_pr__nfet_01v8 l=0.15 w=1044 nf=72 ad=151.4 as=155.6 pd=1065 ps=1094
 
 * estimated wire loads
 cx x vss 15f

@@ -8,17 +8,17 @@ r1 m b {6.2832*2.44e9*lval/q}
 
 .subckt lna vdd vss rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest
 
-* input match: cin and lg resonate the 0.7 pF gate of m1 near 2.44 GHz,
-* ls with the gate's wT sets the real part to 50 ohm less the loop loss
+* input match: cin, lg and ls resonate the 1.3 pF gate of m1 near 2.44 GHz,
+* and ls with the device's wT brings the real part of the loop near 50 ohm
 xcin rfin n1 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xlg n1 n2 lna_inductor lval=4.5n q=10
-xls s vss lna_inductor lval=0.3n q=10
+xlg n1 n2 lna_inductor lval=3.4n q=10
+xls s vss lna_inductor lval=0.2n q=10
 
 * gate poly of m1 and m2 as drawn resistors, so they follow the res corner
-* and make noise. m1: 72 fingers of 14/0.15 um contacted at one end,
-* 48.2*14/(3*0.15)/72 = 20.8 ohm, or 0.43 square. m2: both ends, a quarter
-xrg n2 g1 sky130_fd_pr__res_generic_po w=10 l=4.3
-xrg2 vcas g2 sky130_fd_pr__res_generic_po w=10 l=1.075
+* and make noise. m1: 72 fingers of 14.5/0.15 um contacted at one end,
+* 48.2*14.5/(3*0.15)/72 = 21.6 ohm, or 0.45 square. m2: both ends, a quarter
+xrg n2 g1 sky130_fd_pr__res_generic_po w=10 l=4.45
+xrg2 vcas g2 sky130_fd_pr__res_generic_po w=10 l=1.11
 
 * gate bias feed, 10 kohm is well above the 50 ohm input
 xrb vg n2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
@@ -27,7 +27,7 @@ xrb vg n2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xcbyp vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * output: ld tunes the drain and cout matches it down to 50 ohm
-xld vdd d lna_inductor lval=3.5n q=8
+xld vdd d lna_inductor lval=3.8n q=8
 xcout d rfout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 xcore g1 g2 s d vg vcas ibias trim0 trim1 trim2 trim3 test_en vdet vref vdd vss lna_core

@@ -1,0 +1,48 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+its fix.
+
+ibias left unconnected
+  The first lna_bias drew 1.8 nA from the supply. The ibias port was not tied to
+  the pmos mirror diode, which sat on an internal net. The port is now the
+  diode's drain and gate.
+
+ngspice crash on ``meas sp``
+  A ``meas`` on an ``sp`` result crashed ngspice 45 with a segmentation fault.
+  The S-parameter decks now write a Touchstone file with ``wrs2p`` and the
+  product code in ``lna.stability`` computes every figure from it.
+
+Source resistor noise at the wrong temperature
+  With ``temp=16.85`` on the 50 ohm source resistor, ngspice computed its noise
+  at 317 K at a circuit temperature of 27 C, so the instance temperature was
+  taken as an offset. NF read 0.2 dB high. The trim bench now gives the source
+  ``dtemp`` of 16.85 C less the corner temperature, and the load resistor has
+  ``noisy=0`` because its noise is not the amplifier's.
+
+Noise figure at ss with 6 mA
+  The first cut ran M1 at 6 mA. Scratch ``.noise`` runs at 85 C on the kit's ss
+  section read 4.96 dB with a fixed ibias and 4.74 dB with ibias rising with
+  temperature. M1 now runs at 7 mA at code 8 (dac base 70 units, lsb 6 units),
+  within the power row.
+
+Function bench read before the bias settled
+  Read at 380 to 400 ns after the supply ramp, the gain was 13.77 dB and the
+  supply current 8.78 mA, against 12.99 dB and 7.55 mA at 800 ns. During the
+  ramp the gate of M1 is pulled to about 1.1 V and the supply current peaks
+  near 49 mA at 200 ns, and the gate then discharges through Rb into Cin. The
+  bench now reads at 680 to 700 ns.
+
+Detector reading set by the simulator tolerance
+  At the default reltol of 1e-3 the shift at 45 mV peak read 5.86 mV with 20 ps
+  steps and 7.22 mV with 5 ps steps, against 5.69 mV converged. The tap gate
+  reaches dc only through 50 kohm, so charge lost to loose convergence becomes
+  a false dc shift. The detect bench and the trim procedure run with
+  ``method=trap reltol=1e-5``.
+
+vds of M1 on the headroom line at ff
+  At ff (-40 C, res low) and code 15 vds of M1 was 0.350 V against the 0.35 V
+  row, because the vcas branch's drop is its ibias-derived current times a
+  poly resistor, and both fall there. The resistor was lengthened from 20.9 to
+  21.8 um, which gives 0.363 V at ff and 0.52 V at tt.

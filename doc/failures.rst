@@ -46,3 +46,18 @@ vds of M1 on the headroom line at ff
   row, because the vcas branch's drop is its ibias-derived current times a
   poly resistor, and both fall there. The resistor was lengthened from 20.9 to
   21.8 um, which gives 0.363 V at ff and 0.52 V at tt.
+
+Bare device biased through the port's 50 ohm
+  The first device bench set the bare M1's drain with the dc value of its .sp
+  port source, but a port source keeps its 50 ohm at dc, so 7 mA dropped about
+  0.36 V and the device sat near vds 0.15 V. f_k read 2.09 GHz there. The
+  scratch runs that chose 14 um fingers had the same fault. The bench now
+  biases the device through ideal bias tees and reads 2.15 GHz at vds 0.52 V,
+  after the fingers were widened to 14.5 um to bring the device inside the
+  2.2 GHz contour of the device tables (14.2 to 14.3 um at vds 0.5 V).
+
+Input match after the wider fingers
+  With 14.5 um fingers and the first match (Lg 4.5 nH, Ls 0.3 nH, Ld 3.5 nH)
+  S21 at tt fell to 12.7 dB and NF rose to 4.15 dB. Scratch sparams and noise
+  runs over Lg, Ls, Ld and Cout at tt gave Lg 3.4 nH, Ls 0.2 nH and Ld 3.8 nH,
+  for 13.5 dB, S11 of -16 dB and NF of 4.01 dB.

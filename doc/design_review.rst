@@ -22,16 +22,16 @@ run or test that now covers it. Rows named in the last column are rows of
      - high
      - S21 is budgeted from the input-loop formula with the share of current
        that the cascode passes. M1 runs at 7 mA and gm/ID near 14, 0.5 V past
-       its source, for 13.0 dB at tt and code 8.
+       its source, for 13.8 dB at tt and code 8.
      - ``make tables`` (gm at the chosen point), rows ``s21``, ``s21_code8``
    * - R2
      - A vcas generator that ignores the code puts M1 into triode above code 8,
        so the gain peaks and falls with code and the slow die cannot be trimmed
        up.
      - high
-     - The replica copies M1 and M2 at 1:18 and is fed by the dac, and vcas
-       comes from one finger of M2 at M2's current density over a poly
-       resistor, so vds of M1 is held near 0.5 V and tracks the replica.
+     - The replica copies M1 and M2 at 1:18 and is fed by the dac. vcas comes
+       from a copy of M2 over a low-vt diode, so vds of M1 is held between
+       0.43 and 0.56 V at every corner and code, and M1r sees the same vds.
      - rows ``k``, ``delta`` at codes 0, 8 and 15; ``m1_vds`` at codes 0 and
        15 at every corner; read gain against code printed by ``make trim``
    * - R3
@@ -47,7 +47,7 @@ run or test that now covers it. Rows named in the last column are rows of
        cannot buy a symmetric 2 dB range with 0.5 dB steps.
      - medium
      - The range is set from the simulated spread: code 0 is 0.6 and code 15
-       1.36 of the code-8 current, 10.6 to 14.2 dB at tt.
+       1.36 of the code-8 current, 11.3 to 15.0 dB at tt.
      - ``sparams`` at codes 0, 8 and 15 at every corner, row ``power`` at code 8
    * - R5
      - With a constant ibias, gm rises 1.1 to 1.75 dB from 27 C to -40 C and the
@@ -61,14 +61,14 @@ run or test that now covers it. Rows named in the last column are rows of
      - NF at ss was budgeted with typical gm and a fixed Rg, and M2's noise
        through a one-end gate contact was left out.
      - high
-     - M2's gate is contacted at both ends (Rg2 5.2 ohm), gm is held by ibias,
+     - M2's gate is contacted at both ends (Rg2 5.4 ohm), gm is held by ibias,
        and NF is taken at ss from ``.noise`` at 85 C with the res corner.
      - row ``nf`` at ss
    * - R7
      - An ideal Rg at 48.2 ohm/sq ignores the kit's res corners, so k at ff and
        NF at ss were judged on the wrong damping and noise.
      - medium
-     - Rg and Rg2 are ``res_generic_po`` instances of 0.43 and 0.11 squares,
+     - Rg and Rg2 are ``res_generic_po`` instances of 0.45 and 0.11 squares,
        so they follow the res corner and temperature and make noise.
      - ``sparams`` and ``device`` at ff, row ``nf`` at ss
    * - R8
@@ -101,7 +101,7 @@ run or test that now covers it. Rows named in the last column are rows of
        the ss corner, so the dac current hardly follows the code.
      - high
      - The wide-swing replica puts the dac's output at vg (one vgs above vss),
-       not at vcas.
+       not at vcas, which leaves the dac 0.80 V at ss_cold and code 15.
      - row ``dac_headroom`` at codes 0 and 15 at every corner
    * - B2
      - The rf rows can pass on a schematic core that has neither estimated nor
@@ -119,4 +119,4 @@ tables give f_k of 2.43 GHz at 14 um fingers, vds 0.8 V and gm/ID 14, and
 2.29 GHz at vds 0.5 V, although gm/gds is 15 to 18 there, because eq. 6 reads
 f_k 14 to 60 percent high at L = 0.15 um. vds of M1 is still a design variable,
 set by the vcas branch that the first case called for, and the device bench
-reads f_k of 2.09 GHz at M1's own operating point (vds 0.52 V).
+reads f_k of 2.13 GHz at M1's own operating point (vds 0.48 V).

@@ -23,8 +23,8 @@ Source resistor noise at the wrong temperature
 
 Noise figure at ss with 6 mA
   The first cut ran M1 at 6 mA. Scratch ``.noise`` runs at 85 C on the kit's ss
-  section read 4.96 dB with a fixed ibias and 4.74 dB with ibias rising with
-  temperature. M1 now runs at 7 mA at code 8 (dac base 70 units, lsb 6 units),
+  section (nominal res) read 4.96 dB with a fixed ibias and 4.74 dB with ibias
+  rising with temperature. M1 now runs at 7 mA at code 8 (dac base 70 units, lsb 6 units),
   within the power row.
 
 Function bench read before the bias settled
@@ -61,3 +61,26 @@ Input match after the wider fingers
   S21 at tt fell to 12.7 dB and NF rose to 4.15 dB. Scratch sparams and noise
   runs over Lg, Ls, Ld and Cout at tt gave Lg 3.4 nH, Ls 0.2 nH and Ld 3.8 nH,
   for 13.5 dB, S11 of -16 dB and NF of 4.01 dB.
+
+vcas branch headroom over temperature
+  The first vcas branch put one finger of M2 over a poly resistor, so vds of M1
+  was the branch current times the resistor. Both rise with temperature and
+  the res corner, so vds of M1 ran from 0.36 V at ff (-40 C) to 0.65 V at ss
+  (85 C), and at ss vcas left the branch's pmos source only 0.18 V at 1.62 V.
+  The resistor was replaced by a low-vt diode (40 fingers of 20/0.5 um) under 8
+  fingers of M2 at an eighth of M2's current density, with a short poly
+  resistor. The diode's vgs falls with temperature as the current rises, so
+  vds of M1 then ran from 0.36 to 0.49 V and vcas left at least 0.31 V. M2 and
+  its copies were then made low-vt, which lowers vcas by about 80 mV, and the
+  diode was narrowed to 10 fingers, so vds of M1 now runs from 0.43 to 0.56 V
+  and vcas leaves at least 0.33 V.
+
+Noise figure at ss
+  NF at ss (85 C, res high, 1.62 V) is the one binding row still missed. Three
+  attempts are recorded here: M1 at 6 mA (first cut, above), M1 at 7 mA with
+  14.5 um fingers and the retuned match (4.93 dB from the trim bench at ss),
+  and a scratch variant with 54 fingers in place of 72 at the same current and
+  a retuned Lg (4.92 dB at ss, 3.97 dB at tt). At ss the gate poly alone adds
+  0.65 to the noise factor and M1's channel 1.08, and the f_k technique fixes
+  the product of Rg and Cg, so a lower Rg needs a larger Cg, which raises M1's
+  share. The row stays open in ``signoff/pending`` with its figure.

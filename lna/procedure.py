@@ -1,13 +1,13 @@
 """Constants of the production trim procedure."""
 
 # detector constant c = a / n, fitted once at the typical corner from the
-# shift (6.303 mV) and the rfout peak (47.27 mV) of
+# shift (6.728 mV) and the rfout peak (48.86 mV) of
 # `signoff sim signoff/lna.toml detect --corner tt`
-DETECTOR_CONSTANT = 0.5567
+DETECTOR_CONSTANT = 0.5575
 
 # S21 of the typical corner at code 8, 27 C and 1.8 V, from
 # `signoff sim signoff/lna.toml sparams --corner tt`
-G_TYP_DB = 13.518
+G_TYP_DB = 13.815
 
 TONE_DBM = -30.0
 PROCEDURE_TEMP_C = 27.0

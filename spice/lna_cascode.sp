@@ -11,9 +11,10 @@
 * one-end contact
 xm1 x g1 s vss sky130_fd_pr__nfet_01v8 l=0.15 w=1044 nf=72 ad=151.4 as=155.6 pd=1065 ps=1094
 
-* cascode, same fingers as m1 so the pair shares diffusion; its gate is
-* contacted at both ends, so Rg2 is a quarter of Rg
-xm2 d g2 x vss sky130_fd_pr__nfet_01v8 l=0.15 w=1044 nf=72 ad=151.4 as=155.6 pd=1065 ps=1094
+* cascode, same fingers as m1 so the pair shares diffusion. Its gate is
+* contacted at both ends, so Rg2 is a quarter of Rg. Low vt, because its vgs
+* and vds of m1 must fit under vcas with the vcas source's headroom at 1.62 V
+xm2 d g2 x vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1044 nf=72 ad=151.4 as=155.6 pd=1065 ps=1094
 
 * estimated wire loads
 cx x vss 15f

@@ -50,7 +50,7 @@ RESULTS_TABLE
 
 | File | Contents |
 |---|---|
-| spice/lna_cascode.sp | M1 (72 fingers of 14/0.15 um) and the cascode M2 |
+| spice/lna_cascode.sp | M1 (72 fingers of 14.5/0.15 um) and the low-vt cascode M2 |
 | spice/lna_bias.sp | ibias mirror, wide-swing replica, vcas branch, detector sinks |
 | spice/lna_dac.sp | 4-bit dac of pmos units with its switch inverters |
 | spice/lna_core.sp | the three above, the future drawn core |
@@ -60,15 +60,17 @@ RESULTS_TABLE
 | spice/lna_top.sp | inductors (series R for Q 10, 10, 8), Rg, Rg2, Cin, Cout, Rb, vcas bypass |
 | spice/lna.sp | the cells and the top level, included by the benches |
 
-M1's gate resistance is the poly of 72 fingers of 14 um contacted at one end,
-48.2 ohm/sq times 14/(3 x 0.15) over 72, or 20.8 ohm. It is placed as a
-res_generic_po of 0.43 squares so that it follows the res corner and makes
+M1's gate resistance is the poly of 72 fingers of 14.5 um contacted at one
+end, 48.2 ohm/sq times 14.5/(3 x 0.15) over 72, or 21.6 ohm. It is placed as a
+res_generic_po of 0.45 squares so that it follows the res corner and makes
 noise. M2's gate is contacted at both ends, a quarter of that.
 
 The replica copies M1 and M2 at 1:18 and is fed by the dac at vg. M1r's gate is
 tied to M2r's drain, so vds of M1r is vcas less vgs of M2r, exactly as for M1.
-vcas comes from one finger of M2 at M2's current density over a poly resistor,
-which holds vds of M1 near 0.5 V. The dac sources 70 units of ibias/6 at code
+vcas comes from 8 fingers of M2 at an eighth of M2's current density over a
+low-vt diode, which holds vds of M1 between 0.43 and 0.56 V at every corner and
+code, well past the knee of the short device, and leaves the dac and the vcas
+source their headroom at 1.62 V. The dac sources 70 units of ibias/6 at code
 0 and 6 units an LSB, so code 8 gives 118 units (393 uA into the replica and
 7.1 mA in M1).
 
@@ -77,8 +79,8 @@ which holds vds of M1 near 0.5 V. The dac sources 70 units of ibias/6 at code
 At 27 C and 1.8 V, with test_en high and test_sel at 0, the tester reads atest
 for each code with the tone off and then with -30 dBm at 2.44 GHz. The shift is
 converted to the gain at rfout by the detector law shift = U_T ln I0(c A / U_T)
-with one detector constant c = 0.5564 for every process, and the code nearest
-G_typ = 13.044 dB is taken (of two codes equally near, the lower). Both
+with one detector constant c = 0.5575 for every process, and the code nearest
+G_typ = 13.815 dB is taken (of two codes equally near, the lower). Both
 constants are in `lna/procedure.py` with the runs that made them. The code is
 then held over supply and temperature.
 

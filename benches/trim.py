@@ -21,7 +21,7 @@ vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim3 trim3 0 {vdd*floor(code/8)}
-vsel0 test_sel0 0 0
+vsel0 test_sel0 0 {vdd*sel0}
 vsel1 test_sel1 0 0
 ratest atest 0 10meg
 catest atest 0 5p
@@ -33,7 +33,7 @@ def deck(title, body, control, code=8, procedure=False):
     lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST}", f".include {ROOT}/spice/lna_top.sp"]
     if procedure:
         lines += [f".temp {PROCEDURE_TEMP_C:g}", f".param vdd={PROCEDURE_VDD:g}"]
-    lines += [f".param code={code} alpha=0.77", "vdd vdd 0 {vdd}", BIAS, body, ".control", control, ".endc", ".end", ""]
+    lines += [f".param code={code} alpha=0.77 sel0=0", "vdd vdd 0 {vdd}", BIAS, body, ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -66,15 +66,29 @@ while code_value < 16
   meas tran tone_off avg v(atest) from=5n to=20n
   meas tran tone_on avg v(atest) from=145n to=170n
   let shift_uv = (tone_on - tone_off)*1e6
-  echo "reading $&code_value $&tone_off $&shift_uv"
+  let points = length(time)
+  echo "reading $&code_value $&tone_off $&shift_uv $&points"
   let code_value = code_value + 1
-end"""
+end
+alterparam code = 8
+alterparam sel0 = 1
+reset
+op
+let vref_reading = v(atest)
+echo "vref $&vref_reading"
+"""
     log = ngspice("procedure", deck("trim procedure at 27 C and 1.8 V", body, control, procedure=True))
-    rows = re.findall(r"(?m)^reading (\S+) (\S+) (\S+)$", log)
+    rows = re.findall(r"(?m)^reading (\S+) (\S+) (\S+) (\S+)$", log)
     if len(rows) != 16:
         raise MeasurementError(f"the procedure gave {len(rows)} readings, not 16")
+    print(f"procedure_points = {sum(int(float(row[3])) for row in rows)}")
+    vref = re.findall(r"(?m)^vref (\S+)$", log)
+    if len(vref) != 1:
+        raise MeasurementError("the procedure gave no vref reading")
+    tone_off_nominal = float(rows[8][1])
+    print(f"detector_offset_mv = {(tone_off_nominal - float(vref[0])) * 1e3:.4f}")
     table = []
-    for code, tone_off, shift_uv in rows:
+    for code, tone_off, shift_uv, _ in rows:
         table.append((int(float(code)), float(tone_off), float(tone_off) + float(shift_uv) * 1e-6))
     (RUN / "readings.txt").write_text("".join(f"{c} {off:.6f} {on:.9f}\n" for c, off, on in table))
     return trim.read_readings(RUN / "readings.txt")

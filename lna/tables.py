@@ -34,7 +34,7 @@ GM_ID_TARGETS = (10.0, 12.5, 15.0)
 FK_CONTOUR_HZ = 2.2e9
 
 DRIFT_LENGTH_UM = 0.15
-DRIFT_FINGER_UM = 14.0
+DRIFT_FINGER_UM = 14.5
 DRIFT_FINGERS = 72
 DRIFT_ID_A = 7e-3
 DRIFT_TEMPS_C = (-40.0, 27.0, 85.0)
@@ -45,7 +45,7 @@ OP_PARAMS = ("id", "gm", "gds", "cgg", "cgd", "cgso", "cgdo", "cgbo")
 
 GEOMETRY_KEYS = ("l_um", "finger_um", "fingers", "w_um")
 SUMMARY_COLUMNS = (
-    "vgs_v", "id_a", "gm_id_per_v", "gm_s", "cgg_f", "cgd_cgg", "rg_ohm", "ft_hz",
+    "vgs_v", "id_a", "gm_id_per_v", "gm_s", "gm_gds", "cgg_f", "cgd_cgg", "rg_ohm", "ft_hz",
     "fk_y_hz", "fk_intrinsic_hz", "fk_eq6_hz",
 )
 

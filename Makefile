@@ -17,6 +17,7 @@ tables: setup
 
 sparams: setup
 	signoff sim signoff/lna.toml sparams --corner $(CORNER)
+	signoff sim signoff/lna.toml noise --corner $(CORNER)
 
 trim: setup
 	signoff sim signoff/lna.toml trim --corner $(CORNER)

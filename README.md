@@ -118,7 +118,7 @@ The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45, the sky130A PDK under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off.
 
-    make sparams        # S-parameters of the whole LNA at the typical corner
+    make sparams        # S21, S11, k, |delta| and NF of the whole LNA at the typical corner
     make test           # pytest, then signoff run on each configuration
 
 Both install the Python package and its pinned dependencies first. `make

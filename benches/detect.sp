@@ -1,7 +1,7 @@
 * detect: gain read through the test pin against the gain at rfout, -30 dBm
 
 .include ../spice/lna.sp
-.param code=8 alpha=0.77 pin_dbm=-30 f0=2.44e9
+.param code=8 alpha=0.76 pin_dbm=-30 f0=2.44e9
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * function: the whole lna from a supply ramp, code 8, -30 dBm into 50 ohm
 
 .include ../spice/lna.sp
-.param code=8 alpha=0.77 pin_dbm=-30 f0=2.44e9
+.param code=8 alpha=0.76 pin_dbm=-30 f0=2.44e9
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 
 vdd vdd 0 pwl(0 0 100n {vdd})

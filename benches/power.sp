@@ -1,7 +1,7 @@
 * power: supply power after a supply ramp, code 8, test mode off
 
 .include ../spice/lna.sp
-.param code=8 alpha=0.77
+.param code=8 alpha=0.76
 
 vdd vdd 0 pwl(0 0 100n {vdd})
 bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}

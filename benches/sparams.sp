@@ -1,7 +1,7 @@
 * sparams: s-parameters of the whole lna at one trim code
 
 .include ../spice/lna.sp
-.param code=8 alpha=0.77
+.param code=8 alpha=0.76
 
 vdd vdd 0 {vdd}
 bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}

@@ -33,7 +33,7 @@ def deck(title, body, control, code=8, procedure=False):
     lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST}", f".include {ROOT}/spice/lna_top.sp"]
     if procedure:
         lines += [f".temp {PROCEDURE_TEMP_C:g}", f".param vdd={PROCEDURE_VDD:g}"]
-    lines += [f".param code={code} alpha=0.77 sel0=0", "vdd vdd 0 {vdd}", BIAS, body, ".control", control, ".endc", ".end", ""]
+    lines += [f".param code={code} alpha=0.76 sel0=0", "vdd vdd 0 {vdd}", BIAS, body, ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -53,7 +53,7 @@ run or test that now covers it. Rows named in the last column are rows of
      - With a constant ibias, gm rises 1.1 to 1.75 dB from 27 C to -40 C and the
        ff die ends outside the trim window.
      - high
-     - ibias rises as (T/300 K)^0.77, the exponent from ``make tables`` that
+     - ibias rises as (T/300 K)^0.76, the exponent from ``make tables`` that
        holds gm of M1 at its operating point. The detector tap is a ratio of two
        MIM capacitors.
      - row ``s21_trimmed`` at ff and ss_cold, row ``s21_code8`` at every corner

@@ -68,7 +68,7 @@ the tt, code 8 sparams run of the same `signoff run`.
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | rfin | in | 50 ohm RF input, AC coupled inside |
 | rfout | out | 50 ohm RF output, AC coupled inside |
-| ibias | in | 20 uA at 27 C sunk by the SoC's bias generator, rising as (T/300 K)^0.77 |
+| ibias | in | 20 uA at 27 C sunk by the SoC's bias generator, rising as (T/300 K)^0.76 |
 | trim0..trim3 | in | trim code, 1.8 V CMOS, trim3 is the MSB, code 8 nominal |
 | test_en | in | high: detector and reference biased, mux enabled |
 | test_sel0, test_sel1 | in | mux input: 0 vdet, 1 vref, 2 vg, 3 vcas |

@@ -31,14 +31,15 @@ source and DC meters.
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` on the schematic at commit 6cb229f
+Figures from `signoff run signoff/lna.toml`, run by `.ci/run` in a clean clone of
+commit 7f8cbb4, on the schematic
 (cells with estimated wire loads, no layout yet), worst over the four corners
 tt, ss (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff (1.98 V, -40 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21 with the picked code | at least 10 dB | 13.72 dB | ss | met |
-| S21 after trim less typical | within 1.5 dB | +0.67 dB | ff | met |
+| S21 with the picked code | at least 10 dB | 13.71 dB | ss | met |
+| S21 after trim less typical | within 1.5 dB | +0.68 dB | ff | met |
 | worst S11, 2.40 to 2.48 GHz | at most -7 dB | -13.2 dB | ff | met |
 | NF at 2.44 GHz | at most 4.5 dB | 5.10 dB | ss | missed, in `signoff/pending` |
 | least k, 0.1 to 12 GHz, codes 0, 8, 15 | above 1 | 2.97 | ff, code 15 | met |
@@ -47,10 +48,10 @@ tt, ss (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff (1.98 V, -40 C).
 | test-pin gain less S21, -30 dBm | within 1 dB | +0.18 dB | ff at 27 C | met |
 | the same over 10 mismatch samples | within 1 dB | -0.014 dB | tt at 27 C | met |
 | supply power, code 8 | at most 15 mW | 13.85 mW | tt | met |
-| gain of the whole circuit from power-up | at least 10 dB | 13.63 dB | ss | met |
+| gain of the whole circuit from power-up | at least 10 dB | 13.62 dB | ss | met |
 | NF at tt (stretch) | at most 3 dB | 4.09 dB | tt | missed, gates nothing |
 
-The project's own rows in the same run: S21 at code 8 before trim 13.72 dB at
+The project's own rows in the same run: S21 at code 8 before trim 13.71 dB at
 least (ss), vds of M1 at codes 0 and 15 0.436 V at least (ss), vdd less vg 0.81
 V at least (ss_cold), vdd less vcas 0.335 V at least (ss_cold), and the largest
 trim step 0.46 dB (ss). The model, IIP3, the register and its flow are not

@@ -70,7 +70,8 @@ run or test that now covers it. Rows named in the last column are rows of
      - medium
      - Rg and Rg2 are ``res_generic_po`` instances of 0.45 and 0.11 squares,
        so they follow the res corner and temperature and make noise.
-     - ``sparams`` and ``device`` at ff, row ``nf`` at ss
+     - ``sparams`` and ``device`` at ff (f_k of the bare M1 reads 2.48 GHz
+       there, while k of the amplifier stays above 2.9), row ``nf`` at ss
    * - R8
      - A replica whose M2 copy sat at 0.4 V vds while M2 sat at 1.5 V let M1
        draw 0.55 to 1.65 mA more than its copy, and a device bench biased like
@@ -115,8 +116,8 @@ run or test that now covers it. Rows named in the last column are rows of
 A third case of the second reading held that a replica fixing vds of M1 at vgs
 of M1 would put f_k above 2.4 GHz, because eq. 6 asks for gm/gds near 4.5 at
 Cg of 1 pF and Rg of 20 ohm. It did not hold for the kit's device. The device
-tables give f_k of 2.43 GHz at 14 um fingers, vds 0.8 V and gm/ID 14, and
-2.29 GHz at vds 0.5 V, although gm/gds is 15 to 18 there, because eq. 6 reads
-f_k 14 to 60 percent high at L = 0.15 um. vds of M1 is still a design variable,
-set by the vcas branch that the first case called for, and the device bench
-reads f_k of 2.13 GHz at M1's own operating point (vds 0.48 V).
+tables give f_k of 2.14 GHz at 15 um fingers, vds 0.8 V and gm/ID 14, where
+gm/gds is 18.6, because eq. 6 reads f_k 14 to 60 percent high at L = 0.15 um.
+vds of M1 is still a design variable, set by the vcas branch that the first
+case called for, and the device bench reads f_k of 2.13 GHz at M1's own
+operating point (vds 0.48 V) with 14.5 um fingers.

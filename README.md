@@ -51,6 +51,10 @@ tt, ss (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff (1.98 V, -40 C).
 | gain of the whole circuit from power-up | at least 10 dB | 13.62 dB | ss | met |
 | NF at tt (stretch) | at most 3 dB | 4.09 dB | tt | missed, gates nothing |
 
+f_k of the bare M1 is held to 2.4 GHz at tt only. At ff (res low, -40 C) it
+reads 2.48 GHz, printed by a stretch row, while the amplifier's least k there
+is 2.97.
+
 The project's own rows in the same run: S21 at code 8 before trim 13.71 dB at
 least (ss), vds of M1 at codes 0 and 15 0.436 V at least (ss), vdd less vg 0.81
 V at least (ss_cold), vdd less vcas 0.335 V at least (ss_cold), and the largest

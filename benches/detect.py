@@ -22,8 +22,6 @@ def read(path):
 
 
 def main():
-    if DETECTOR_CONSTANT is None:
-        raise MeasurementError("the detector constant is not set")
     values = read(Path(os.environ.get("SIGNOFF_DIR", ".")) / "detect.txt")
     shift = values["tone_on"] - values["tone_off"]
     read_db = detector.gain_db(shift, DETECTOR_CONSTANT, TONE_DBM)

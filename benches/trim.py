@@ -1,11 +1,10 @@
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from lna import detector, stability, trim
+from lna import detector, noise, stability, trim
 from lna.errors import MeasurementError
 from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, TONE_DBM
 
@@ -104,32 +103,23 @@ vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
 
 
 def noise_figure(code):
-    # ngspice takes a resistor's temp= as an offset from the circuit temperature
-    offset = 16.85 - TEMP_C
-    body = f"""vtest_en test_en 0 0
+    body = """vtest_en test_en 0 0
 vsource src 0 dc 0 ac 1
-rsource src rfin 50 dtemp={offset:.4f}
+rsource src rfin 50
 rload rfout 0 50 noisy=0
 .options sparse"""
-    control = "noise v(rfout) vsource lin 1 2.44e9 2.44e9\nsetplot noise1\nprint inoise_spectrum"
-    log = ngspice("noise", deck("noise figure with the picked code", body, control, code))
-    found = re.findall(r"(?m)^inoise_spectrum = (\S+)$", log)
-    if len(found) != 1:
-        raise MeasurementError("the noise run printed no input noise at 2.44 GHz")
-    density = float(found[0])
-    return 10 * math.log10(density**2 / (4 * 1.380649e-23 * 290.0 * 50.0))
+    control = "noise v(rfout) vsource lin 1 2.44e9 2.44e9 1\nprint onoise_spectrum onoise_rsource > noise.txt"
+    ngspice("noise", deck("noise figure with the picked code", body, control, code))
+    return noise.noise_figure_db(*noise.read_densities(RUN / "noise.txt"), TEMP_C)
 
 
 def main():
-    if DETECTOR_CONSTANT is None:
-        raise MeasurementError("the detector constant is not set")
     shifts = readings()
     gains = [(code, detector.gain_db(shift, DETECTOR_CONSTANT, TONE_DBM, temp_c=PROCEDURE_TEMP_C)) for code, shift in sorted(shifts.items())]
     result = trim.pick(gains, G_TYP_DB)
     for code, gain in gains:
         print(f"read_gain_code{code}_db = {gain:.4f}")
-    steps = [abs(high - low) for (_, low), (_, high) in zip(gains, gains[1:])]
-    print(f"step_max_db = {max(steps):.4f}")
+    print(f"step_max_db = {result.largest_step_db:.4f}")
     for line in result.report():
         print(line)
 

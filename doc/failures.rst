@@ -17,9 +17,10 @@ ngspice crash on ``meas sp``
 Source resistor noise at the wrong temperature
   With ``temp=16.85`` on the 50 ohm source resistor, ngspice computed its noise
   at 317 K at a circuit temperature of 27 C, so the instance temperature was
-  taken as an offset. NF read 0.2 dB high. The trim bench now gives the source
-  ``dtemp`` of 16.85 C less the corner temperature, and the load resistor has
-  ``noisy=0`` because its noise is not the amplifier's.
+  taken as an offset. NF read 0.2 dB high. The noise runs now leave the source
+  at the circuit temperature, and ``lna.noise`` scales its output noise to
+  290 K before the amplifier's own noise is referred to it. The load resistor
+  has ``noisy=0`` because its noise is not the amplifier's.
 
 Noise figure at ss with 6 mA
   The first cut ran M1 at 6 mA. Scratch ``.noise`` runs at 85 C on the kit's ss

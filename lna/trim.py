@@ -24,6 +24,7 @@ class TrimResult:
     monotonic: bool
     nonmonotonic_codes: list[int] = field(default_factory=list)
     at_edge: bool = False
+    largest_step_db: float = 0.0
 
     def report(self):
         """Plain notes on a gain that falls with code or a pick at a range end."""
@@ -86,6 +87,7 @@ def pick(readings, g_typ_db):
     code = min(code for code in CODES if distances[code] <= nearest + TIE_DB)
 
     falling = [code for code in CODES[1:] if gains[code] < gains[code - 1]]
+    largest_step = max(abs(gains[code] - gains[code - 1]) for code in CODES[1:])
     return TrimResult(
         code=code,
         gain_db=gains[code],
@@ -93,6 +95,7 @@ def pick(readings, g_typ_db):
         monotonic=not falling,
         nonmonotonic_codes=falling,
         at_edge=code in (CODES[0], CODES[-1]),
+        largest_step_db=largest_step,
     )
 
 

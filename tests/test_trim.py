@@ -285,3 +285,19 @@ def test_cli_garbled_file(tmp_path):
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
     assert result.stderr.startswith("error: ")
+
+
+def test_largest_step_found_at_either_end():
+    rising = [10.0 + 0.3 * code for code in range(16)]
+    first = dict(enumerate(rising))
+    first[0] = 9.2
+    last = dict(enumerate(rising))
+    last[15] = 15.2
+    assert pick(first, 12.0).largest_step_db == pytest.approx(1.1)
+    assert pick(last, 12.0).largest_step_db == pytest.approx(1.0)
+
+
+def test_largest_step_counts_a_fall():
+    gains = {code: 10.0 + 0.3 * code for code in range(16)}
+    gains[15] = gains[14] - 0.6
+    assert pick(gains, 12.0).largest_step_db == pytest.approx(0.6)

@@ -1,11 +1,12 @@
 * detect: gain read through the test pin against the gain at rfout, -30 dBm
 
 .include ../spice/lna.sp
-.param code=8 alpha=0.76 pin_dbm=-30 f0=2.44e9
+.include ibias.sp
+.param code=8 pin_dbm=-30 f0=2.44e9
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 
 vdd vdd 0 {vdd}
-bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}
+xibias ibias ibias_source
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -14,7 +15,7 @@ def main():
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if crossing is None or crossing != crossing:
+    if math.isnan(crossing):
         print("error: k of the bare device never crosses 1 from below in the sweep", file=sys.stderr)
         return 1
     print(f"fk_ghz = {crossing / 1e9:.6g}")

@@ -1,11 +1,12 @@
 * function: the whole lna from a supply ramp, code 8, -30 dBm into 50 ohm
 
 .include ../spice/lna.sp
-.param code=8 alpha=0.76 pin_dbm=-30 f0=2.44e9
+.include ibias.sp
+.param code=8 pin_dbm=-30 f0=2.44e9
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 
 vdd vdd 0 pwl(0 0 100n {vdd})
-bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}
+xibias ibias ibias_source
 vtrim0 trim0 0 pwl(0 0 100n {vdd*(code-2*floor(code/2))})
 vtrim1 trim1 0 pwl(0 0 100n {vdd*(floor(code/2)-2*floor(code/4))})
 vtrim2 trim2 0 pwl(0 0 100n {vdd*(floor(code/4)-2*floor(code/8))})

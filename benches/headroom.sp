@@ -1,10 +1,11 @@
 * headroom: bias voltages of the core at one code, test mode off
 
 .include ../spice/lna.sp
-.param code=8 alpha=0.76
+.include ibias.sp
+.param code=8
 
 vdd vdd 0 {vdd}
-bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}
+xibias ibias ibias_source
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}

@@ -15,7 +15,7 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 TEMP_C = float(os.environ["SIGNOFF_TEMP"])
 
 BIAS = """
-bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}
+xibias ibias ibias_source
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -29,10 +29,10 @@ xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 
 
 
 def deck(title, body, control, code=8, procedure=False):
-    lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST}", f".include {ROOT}/spice/lna_top.sp"]
+    lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST}", f".include {ROOT}/spice/lna_top.sp", f".include {ROOT}/benches/ibias.sp"]
     if procedure:
         lines += [f".temp {PROCEDURE_TEMP_C:g}", f".param vdd={PROCEDURE_VDD:g}"]
-    lines += [f".param code={code} alpha=0.76 sel0=0", "vdd vdd 0 {vdd}", BIAS, body, ".control", control, ".endc", ".end", ""]
+    lines += [f".param code={code} sel0=0", "vdd vdd 0 {vdd}", BIAS, body, ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 

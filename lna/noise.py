@@ -2,11 +2,10 @@
 
 import argparse
 import math
-import re
 import sys
-from pathlib import Path
 
 from lna.errors import MeasurementError
+from lna.printed import read_values
 
 T0_K = 290.0
 
@@ -33,24 +32,7 @@ def noise_figure_db(total, source, temp_c):
 
 def read_densities(path):
     """Read onoise_spectrum and the source resistor's onoise from a printed file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise MeasurementError(f"{path}:{number}: not a 'name = value' line: {line!r}")
-        try:
-            values[match[1].lower()] = float(match[2])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: {match[2]!r} is not a number") from None
-    try:
-        return values["onoise_spectrum"], values["onoise_rsource"]
-    except KeyError as error:
-        raise MeasurementError(f"{path}: no {error.args[0]} line") from None
+    return read_values(path, ("onoise_spectrum", "onoise_rsource"))
 
 
 def main(argv=None):

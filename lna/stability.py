@@ -40,6 +40,16 @@ def rollett_k(s):
         return numerator / denominator
 
 
+def edwards_sinsky_mu(s):
+    """Edwards-Sinsky factor mu at every point, the distance from the centre of the
+    Smith chart to the nearest unstable source reflection; above 1 is unconditionally stable."""
+    s = _as_two_port(s)
+    determinant = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2
+    denominator = np.abs(s[:, 1, 1] - determinant * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0])
+    return numerator / denominator
+
+
 def _scan_rows(path):
     rows = 0
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from lna.errors import MeasurementError
-from lna.stability import delta, read_touchstone, rollett_k, summary
+from lna.stability import delta, edwards_sinsky_mu, read_touchstone, rollett_k, summary
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -68,6 +68,28 @@ def test_pad_summary():
     assert figures["delta_max"] == pytest.approx(PAD_DELTA, rel=1e-12)
     assert figures["s21_db"] == pytest.approx(PAD_S21_DB, abs=1e-5)
     assert figures["s11_max_db"] == pytest.approx(PAD_S11_DB, abs=1e-5)
+
+
+# mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D the complex determinant:
+# pad (440/441) / (8/147 + 64/441) = 5, device 0.64 / (0.376 + 0.2) = 10/9,
+# unstable 0.36 / (0.732 + 0.6) = 0.27027
+def test_mu_known_answers():
+    assert edwards_sinsky_mu(flat(PAD)) == pytest.approx(np.full(len(FREQ), 5.0), rel=1e-12)
+    assert edwards_sinsky_mu(DEVICE[np.newaxis])[0] == pytest.approx(10 / 9, rel=1e-12)
+    assert edwards_sinsky_mu(UNSTABLE[np.newaxis])[0] == pytest.approx(0.36 / 1.332, rel=1e-12)
+
+
+# with the ports swapped mu becomes the output's mu', (1 - 0.16) / (0.584 + 0.2) for the
+# device, which differs from mu but agrees with it about stability
+def test_mu_swapped_ports():
+    swapped = DEVICE[::-1, ::-1][np.newaxis]
+    assert edwards_sinsky_mu(swapped)[0] == pytest.approx(0.84 / 0.784, rel=1e-12)
+    assert edwards_sinsky_mu(UNSTABLE[::-1, ::-1][np.newaxis])[0] < 1
+
+
+def test_mu_bad_array_shape():
+    with pytest.raises(MeasurementError):
+        edwards_sinsky_mu(np.zeros((3, 3)))
 
 
 def test_unilateral_point_has_infinite_k():

@@ -1,7 +1,10 @@
 import importlib.util
 
+import numpy as np
+
 from lna import noise
 from lna.bench import ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
+from lna.errors import MeasurementError
 
 BODY = """vtest_en test_en 0 0
 vsource src 0 dc 0 ac 1
@@ -12,6 +15,27 @@ rload rfout 0 50 noisy=0
 CONTROL = """noise v(rfout) vsource lin 1 2.44e9 2.44e9 1
 setplot noise1
 print all > {name}.txt"""
+
+
+SWEEP = """noise v(rfout) vsource lin 26 2.2e9 2.7e9 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt onoise_spectrum onoise_rsource"""
+
+
+def nf_sweep(temp_c):
+    """NF from 2.2 to 2.7 GHz for the datasheet, written to nf_sweep.txt."""
+    ngspice("sweep", deck("noise figure against frequency at code 8", BODY, SWEEP))
+    path = run_folder() / "sweep.txt"
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if table.shape != (26, 3):
+        raise MeasurementError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected 26 of 3")
+    rows = [f"{freq:.6e} {noise.noise_figure_db(total, source, temp_c):.4f}\n" for freq, total, source in table]
+    (run_folder() / "nf_sweep.txt").write_text("frequency_hz nf_db\n" + "".join(rows))
 
 
 def lumped_cells():
@@ -34,6 +58,8 @@ def main():
     ngspice("lumped", deck("noise figure at code 8, m1 as one instance", BODY, CONTROL.format(name="lumped"), cells=lumped_cells()))
     lumped = noise.noise_figure_db(*noise.read_densities(run_folder() / "lumped.txt"), temp_c)
     print(f"nf_lumped_db = {lumped:.4f}")
+
+    nf_sweep(temp_c)
     return 0
 
 

@@ -1,19 +1,13 @@
-* function: the whole lna from a supply ramp, code 8, -30 dBm into 50 ohm
+* function: the whole lna from a supply ramp, its code loaded through lna_ctrl, -30 dBm into 50 ohm
 
 .include ../spice/lna.sp
 .include ibias.sp
-.param code=8 pin_dbm=-30 f0=2.44e9
+.include ctrl_tester.sp
+.param code=8 pin_dbm=-30 f0=2.44e9 stop=700n
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 
 vdd vdd 0 pwl(0 0 100n {vdd})
 xibias ibias ibias_source
-vtrim0 trim0 0 pwl(0 0 100n {vdd*(code-2*floor(code/2))})
-vtrim1 trim1 0 pwl(0 0 100n {vdd*(floor(code/2)-2*floor(code/4))})
-vtrim2 trim2 0 pwl(0 0 100n {vdd*(floor(code/4)-2*floor(code/8))})
-vtrim3 trim3 0 pwl(0 0 100n {vdd*floor(code/8)})
-vtest_en test_en 0 0
-vsel0 test_sel0 0 0
-vsel1 test_sel1 0 0
 ratest atest 0 10meg
 catest atest 0 5p
 
@@ -22,23 +16,41 @@ rsource src rfin 50
 rload rfout 0 50
 xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
 
-.csparam emf_v={emf} f0_hz={f0}
+.csparam emf_v={emf} f0_hz={f0} stop_s={stop} vdd_v={vdd}
 .save v(rfout) v(src) i(vdd) v(xlna.vcas) v(xlna.vg) v(xlna.d)
-.tran 20p 700n uic 0 20p
+.save v(trim0) v(trim1) v(trim2) v(trim3) v(test_en) v(test_sel0) v(test_sel1)
+.tran 20p {stop} uic 0 20p
 
 .control
+shell iverilog -g2012 -o lna_ctrl.vvp -s lna_ctrl_cosim $ROOT/rtl/lna_ctrl.sv $ROOT/benches/lna_ctrl_cosim.sv
 run
 
-* gain against the available source wave, peak of emf/2
-meas tran out_pp pp v(rfout) from=680n to=700n
+* gain against the available source wave, peak of emf/2, over the last 20 ns and
+* over the 20 ns before the frame's load edge
+let read_from = stop_s - 20e-9
+meas tran out_pp pp v(rfout) from=$&read_from to=$&stop_s
 let gain_db = 20*log10(out_pp/emf_v)
-meas tran vcas_v avg v(xlna.vcas) from=680n to=700n
+meas tran early_pp pp v(rfout) from=480n to=500n
+let gain_change_db = gain_db - 20*log10(early_pp/emf_v)
+meas tran vcas_v avg v(xlna.vcas) from=$&read_from to=$&stop_s
 let supply = -i(vdd)*1e3
-meas tran supply_early_ma avg supply from=580n to=600n
-meas tran supply_ma avg supply from=680n to=700n
+meas tran supply_ma avg supply from=$&read_from to=$&stop_s
 let supply_peak_ma = vecmax(supply)
 let supply_peak_ns = vecmax(time*(supply ge supply_peak_ma))*1e9
-print gain_db supply_peak_ma supply_peak_ns
+print gain_db gain_change_db supply_peak_ma supply_peak_ns
+
+* the code and test mode that the register drives at the end
+meas tran trim0_v find v(trim0) at=$&read_from
+meas tran trim1_v find v(trim1) at=$&read_from
+meas tran trim2_v find v(trim2) at=$&read_from
+meas tran trim3_v find v(trim3) at=$&read_from
+meas tran test_en_v find v(test_en) at=$&read_from
+meas tran test_sel0_v find v(test_sel0) at=$&read_from
+meas tran test_sel1_v find v(test_sel1) at=$&read_from
+let half = vdd_v/2
+let code_read = (trim0_v gt half) + 2*(trim1_v gt half) + 4*(trim2_v gt half) + 8*(trim3_v gt half)
+let test_bits = (test_en_v gt half) + (test_sel0_v gt half) + (test_sel1_v gt half)
+print code_read test_bits
 
 * start-up settling, from vectors alone so that no failed measure can leave a
 * stale value. each wave is averaged over ten periods of the tone first, because
@@ -49,7 +61,7 @@ let span = floor(10/(f0_hz*(time[1] - time[0])) + 0.5)
 let last = points - 1
 let first = points - 1 - span
 let window_end = time[span, last]
-let tail = time ge 680e-9
+let tail = time ge (stop_s - 20e-9)
 
 let settled = mean(-i(vdd)*tail)/mean(tail)
 let running = avg(-i(vdd))*(vector(points) + 1)

@@ -1,9 +1,10 @@
 CORNER ?= tt
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD 2>/dev/null)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tables sparams trim detect ctrl layout extract test
+.PHONY: setup tables sparams trim detect ctrl datasheet layout extract test
 
 setup: build/setup.stamp
 
@@ -27,6 +28,10 @@ detect: setup layout
 
 ctrl: setup
 	signoff sim signoff/lna.toml ctrl --corner tt
+
+# tables and plots of doc/datasheet.rst from the last signoff run of both configurations
+datasheet: setup
+	$(PYTHON) -m lna.datasheet --run "$(RUN)"
 
 # no setup here, so that a fault's build in a copy of the project leaves the installed package alone
 layout:

@@ -1,0 +1,177 @@
+sculpted-lna datasheet
+======================
+
+sculpted-lna is a 2.44 GHz low-noise amplifier for a short-range radio
+receiver on SKY130. It is an inductively degenerated cascode whose input
+device is sized for stability by its bias and geometry, so that the amplifier
+is unconditionally stable from 0.1 to 12 GHz with no resistive stabilizer. A
+replica bias sets the current of the input device, and a 4-bit trim dac moves
+it so that a production tester can trim the gain at 27 C with one CW source
+and DC meters. An envelope detector at the output, its replica reference and
+an analog test mux bring the gain reading to one pin. The 3-wire serial
+register lna_ctrl holds the trim code and the test mode.
+
+.. code-block:: text
+
+                                      vdd
+                                       |
+                                      Ld            Cout
+                                       +---- d -----||----+---- rfout (50 ohm)
+                            vcas --Rg2-- M2               |
+                                       |           detector tap
+    rfin --||-- Lg --+--Rg-- g1 ------ M1                 |
+           Cin       |                 s            lna_det ---- vdet --+
+                     Rb || start-up    |                                |
+                     |     switch      Ls           lna_detref - vref --+-- lna_mux -- atest
+                     vg               vss                               |
+                     |                               vg, vcas ----------+
+    ibias -------- lna_bias: replica M2r over M1r (1:36), vcas branch, detector sinks
+    trim0..3 ----- lna_dac: base and binary-weighted units into the replica
+    test_en, test_sel0..1 ----------------------------> lna_mux, detector bias
+
+    sclk, sdata, sload, rst_n --> lna_ctrl --> trim0..3, test_en, test_sel0..1
+
+lna_core, the drawn and extracted core, contains the cascode pair, the
+replica bias and the trim dac. The inductors, Cin, Cout, Rg, Rg2, Rb and the
+vcas bypass are lumped parts of the top level. The detector, its reference,
+the mux and the start-up switch are transistor schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, -40 to 85 C
+   * - rfin
+     - in
+     - 50 ohm RF input, AC coupled inside
+   * - rfout
+     - out
+     - 50 ohm RF output, AC coupled inside
+   * - ibias
+     - in
+     - 20 uA at 27 C, sunk by the bias generator, rising as (T/300 K)^0.76
+   * - trim0 to trim3
+     - in
+     - trim code from lna_ctrl, trim3 is the MSB, code 8 nominal
+   * - test_en
+     - in
+     - high biases the detector and its reference and enables the mux
+   * - test_sel0, test_sel1
+     - in
+     - mux input: 0 vdet, 1 vref, 2 vg, 3 vcas
+   * - atest
+     - out
+     - analog test pin, high impedance when test_en is low
+   * - rst_n, sclk, sdata, sload
+     - in
+     - serial port of lna_ctrl (see Control register)
+
+Electrical characteristics
+--------------------------
+
+The tables are made by ``make datasheet`` (``python3 -m lna.datasheet``) from the
+values of the last ``signoff run`` of both configurations, and the run is
+named in the first line of the generated file. Every figure of the
+amplifier is simulated with lna_core extracted from its layout (wiring
+capacitance, no wiring resistance) and the detector, reference, mux,
+start-up switch and lumped parts as schematics. Rows whose figure is
+``model.*`` come from the Python model, and the register's rows from Icarus
+and the place-and-route flow. Least and greatest are taken over the corners
+tt (1.8 V, 27 C), ss (1.62 V, 85 C, res and cap high), ss_cold (1.62 V,
+-40 C) and ff (1.98 V, -40 C), and over the trim codes that a row names.
+Typical is the tt figure, at code 8 where a row has several codes.
+
+.. include:: datasheet/characteristics.rst
+
+Curves
+------
+
+S21 and S11 at code 8 from the sparams bench, and NF from ``.noise`` in the
+noise bench, at the four corners. The band of 2.40 to 2.48 GHz is shaded.
+
+.. image:: datasheet/rf.png
+
+The stability factors k and mu against frequency at codes 0, 8 and 15. Both
+stay above 1 from 0.1 to 12 GHz at every corner.
+
+.. image:: datasheet/stability.png
+
+The gain read by the trim procedure at each code, from the trim bench. The
+procedure runs at 27 C and 1.8 V with each corner's process.
+
+.. image:: datasheet/trim.png
+
+The detector shift against the power delivered to the 50 ohm load at rfout,
+from the detector law with the procedure's constant, and the transient point
+of the detect bench at each corner with -30 dBm at rfin.
+
+.. image:: datasheet/detector.png
+
+Trim procedure and test mode
+----------------------------
+
+At 27 C and 1.8 V the tester loads a frame with test_en high and test_sel at
+0, so that atest carries the detector output vdet. For each code it reads
+atest with the tone off and then with -30 dBm at 2.44 GHz at rfin. The shift
+is converted to the gain at rfout by the detector law shift = U_T ln I0(c A /
+U_T) with one detector constant c = 0.5583 for every process, and the code
+nearest G_typ = 14.152 dB is taken (of two codes equally near, the lower).
+The tester then loads that code with the test mode off. The code is held
+over supply and temperature.
+
+In the test mode, test_sel selects vdet, the reference follower's output
+vref, the gate bias vg or the cascode bias vcas. The detector and its
+reference draw current only while test_en is high. Turning the test mode on
+changes S21 by less than 0.01 dB.
+
+Control register
+----------------
+
+lna_ctrl is an 8-bit register loaded over a 3-wire serial port. A frame is
+eight rising sclk edges with sload low, which shift sdata in MSB first, and
+one rising edge with sload high, which copies the frame into the register.
+rst_n is asynchronous and active low. The serial clock may run at up to
+20 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 15 45
+
+   * - Bit
+     - Field
+     - Reset
+     - Function
+   * - 7
+     - spare
+     - 0
+     - no function
+   * - 6:5
+     - test_sel[1:0]
+     - 0
+     - mux input in the test mode
+   * - 4
+     - test_en
+     - 0
+     - test mode
+   * - 3:0
+     - trim[3:0]
+     - 8
+     - trim code
+
+Layout
+------
+
+lna_core is 105 by 114 um (11,947 um\ :sup:`2`). The cascode is placed in
+twelve groups of stacked pairs with tap strips between them and the replica
+between the sixth and seventh groups. A row of bias and switch devices lies
+above them, and the dac's units form a common-centroid array at the top.
+
+.. image:: lna_core_layout.png

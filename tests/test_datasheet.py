@@ -1,0 +1,70 @@
+import pytest
+
+from lna.datasheet import limit_text, read_gains, read_values, spread
+from lna.errors import MeasurementError
+
+ENTRIES = [("tt code=0", 3.48), ("tt code=8", 2.44), ("ss_cold code=15", 1.66), ("ff code=8", 2.36)]
+
+
+# least and greatest over corners and codes, typical at tt and code 8
+
+@pytest.mark.parametrize("entries", [ENTRIES, ENTRIES[::-1]])
+def test_spread_in_both_orders(entries):
+    assert spread(entries) == (1.66, 2.44, 3.48)
+
+
+def test_spread_single_typical():
+    assert spread([("ss", 4.42), ("tt", 2.34), ("ff", 2.1)]) == (2.1, 2.34, 4.42)
+
+
+def test_spread_without_tt_has_no_typical():
+    assert spread([("ss", 4.42), ("ff", 2.1)]) == (2.1, None, 4.42)
+
+
+def test_limit_text():
+    assert limit_text({"min": -1.5, "max": 1.5, "unit": "dB"}) == "-1.5 to 1.5 dB"
+    assert limit_text({"min": 10, "unit": "dB"}) == ">= 10 dB"
+    assert limit_text({"max": 1}) == "<= 1"
+
+
+# values of a run
+
+def test_read_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ns21,tt,14.15,dB,schematic\ns21,ff,14.72,dB,schematic\nnf,tt,,dB,\n")
+    assert read_values(path) == {"s21": [("tt", 14.15), ("ff", 14.72)]}
+
+
+def test_missing_values(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_values(tmp_path / "values.csv")
+
+
+def test_garbled_value(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ns21,tt,14.1x,dB,schematic\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_values(path)
+
+
+def test_wrong_header(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("name,corner,figure\ns21,tt,14.15\n")
+    with pytest.raises(MeasurementError, match="not a table"):
+        read_values(path)
+
+
+# read gains of the trim bench
+
+def test_read_gains(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("".join(f"read_gain_code{code}_db = {12 + code / 5:.4f}\n" for code in range(16)) + "code = 8\n")
+    gains = read_gains(log)
+    assert gains[0] == 12.0 and gains[15] == 15.0 and len(gains) == 16
+
+
+def test_read_gains_missing_code(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("".join(f"read_gain_code{code}_db = 13.0\n" for code in range(15)))
+    with pytest.raises(MeasurementError, match="not 0 to 15"):
+        read_gains(log)

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tables sparams trim detect ctrl datasheet layout extract test
+.PHONY: setup tables sparams trim detect ctrl flow datasheet layout extract test
 
 setup: build/setup.stamp
 
@@ -28,6 +28,9 @@ detect: setup layout
 
 ctrl: setup
 	signoff sim signoff/lna.toml ctrl --corner tt
+
+flow: setup
+	signoff sim signoff/lna.toml flow --corner tt
 
 # tables and plots of doc/datasheet.rst from the last signoff run of both configurations
 datasheet: setup

@@ -117,6 +117,13 @@ the tt, code 8 sparams run of the same CI run.
 | test_sel0, test_sel1 | in | mux input: 0 vdet, 1 vref, 2 vg, 3 vcas |
 | atest | out | analog test pin, high impedance when test_en is low |
 
+The trim and test pins are driven by lna_ctrl, a 3-wire serial register
+(rst_n, sclk, sdata, sload) that resets to code 8 with the test mode off. A
+frame is eight rising sclk edges with sload low, MSB first, then one with
+sload high that loads the register: bit 7 spare, bits 6:5 test_sel, bit 4
+test_en, bits 3:0 trim. The notes Control register and Place and route of
+lna_ctrl give the protocol, the testbench and the flow.
+
 ## Blocks
 
 | File | Contents |
@@ -132,6 +139,8 @@ the tt, code 8 sparams run of the same CI run.
 | spice/lna_top.sp | inductors (series R for Q 10, 10, 8), Rg, Rg2, Cin, Cout, Rb, vcas bypass |
 | spice/lna.sp | the cells and the top level, included by the benches |
 | layout/lna_core.py | the layout of lna_core, drawn with gdstk |
+| rtl/lna_ctrl.sv | the serial register lna_ctrl, SystemVerilog |
+| flow/config.mk, flow/lna_ctrl.sdc | lna_ctrl's setup and constraints for the stock OpenROAD flow on sky130hd |
 
 M1's gate resistance is the poly of 72 fingers of 13 um contacted at one end,
 48.2 ohm/sq times 13/(3 x 0.15) over 72, or 19.34 ohm, plus the drawn gate
@@ -194,8 +203,10 @@ is then held over supply and temperature.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and
-Python 3.11. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+with ngspice 45 (with its d_cosim bridge to Icarus), Magic, netgen, KLayout,
+Icarus Verilog, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, the
+sky130A PDK under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF
+PASS from `signoff run` is signed off.
 
     make sparams        # S21, S11, k, |delta| and NF of the whole LNA at the typical corner
     make test           # pytest, then signoff run on each configuration
@@ -205,6 +216,14 @@ layout first; signoff extracts the core for the benches. `make layout` draws
 the core alone, `make extract` checks it against the schematic and extracts
 it, `make sparams CORNER=ss` and `make trim CORNER=ff` run one bench at
 another corner, and `make tables` writes the device tables in `tables/`.
+
+    make model CORNER=ss   # the Python model of errors and noise against the transistors at one corner
+    make ctrl              # lna_ctrl's testbench and reset test in Icarus
+    make flow              # lna_ctrl placed and routed on sky130hd, timed at the slow and fast corners
+    make datasheet         # tables and plots of doc/datasheet.rst from the last signoff run
+
+`make datasheet` reads `build/signoff/lna` and `build/signoff/lna_core`, so it
+follows `make test`; `RUN="..."` names the run in the generated tables.
 
 ## Open items
 

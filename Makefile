@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tables sparams trim detect layout extract test
+.PHONY: setup tables sparams trim detect model layout extract test
 
 setup: build/setup.stamp
 
@@ -24,6 +24,9 @@ trim: setup layout
 
 detect: setup layout
 	signoff sim signoff/lna.toml detect --corner $(CORNER)
+
+model: setup layout
+	signoff sim signoff/lna.toml model --corner $(CORNER)
 
 # no setup here, so that a fault's build in a copy of the project leaves the installed package alone
 layout:

@@ -213,6 +213,36 @@ Noise figure at ss on the extracted core
      246 ns at every corner and crossing (section Start-up) and NF at ss
      reads 4.462 dB.
 
+Model S21 with the core in series feedback
+  The first model took lna_core as a two-port of g1 and d with s grounded and
+  added Ls as series feedback, and read S21 0.76 dB above the whole lna at tt.
+  Series feedback lifts the two-port's common terminal, so the bulk of the
+  cascode, the vcas bypass and every extracted capacitance to vss moved with
+  the source. The core is now a three-port of g1, d and s against vss with the
+  source port closed by Ls, which left 0.22 dB. The rest was the bias: Ls's
+  0.46 ohm lifts M1's source by 3.6 mV in the lna, so M1 runs at 7.85 mA
+  against 8.33 mA with its source grounded. The core deck now feeds the source
+  and the drain through the dc resistance of Ls and Ld, and the model reads
+  0.0003 dB above the lna at tt.
+
+Ports of an sp analysis
+  A deck with the top level's kit parts on twelve ports did not finish one
+  frequency point of ngspice 45's ``sp`` in two minutes. With 20 fF on each
+  port and 31 points with noise, six ports took 0.36 s, seven 0.83 s, eight
+  3.3 s and nine 35 s, so the time grows about tenfold for each port past six.
+  The parts are now measured in two decks of six and three ports, and the
+  wire loads are ideal capacitors in the model.
+
+Noise of sp without flicker noise
+  With the core's correlation matrix from the noise of ``sp``, the model's NF
+  read 0.074 dB below ``.noise`` of the whole lna at tt. A scratch comparison
+  of the core alone between 50 ohm ports gave 1.917 dB from ``sp`` and
+  2.016 dB from ``.noise``, and the difference of F - 1 equals the flicker
+  share of ``.noise`` (0.036). ``sp`` leaves out flicker noise, which the
+  kit's devices still show at 2.44 GHz. The core's matrix now comes from nine
+  ``.noise`` runs a code with the ports closed by 0.01 ohm, and the model
+  reads 0.009 dB above ``.noise`` at tt.
+
 Crossings
 ---------
 

@@ -1,0 +1,360 @@
+Model
+=====
+
+``lna/model.py`` computes S21 and the noise figure of the lna at 2.44 GHz, the
+gain at every trim code and the third-order intercept from the small-signal
+data of its blocks. The model bench ``benches/model.py`` runs those blocks at
+one corner on the netlists that signoff gives every bench (lna_core extracted
+from its layout, the other cells as schematics), adds the error of the
+detector law, and runs the whole lna at code 8 by ``sp`` and ``.noise``, so
+that each model figure is printed beside the transistor figure it is held to.
+
+Network
+-------
+
+The lna is a cascade of two-ports from rfin to rfout, between a 50 ohm source
+and a 50 ohm load. Every part is taken by its instance name in the subcircuit
+``lna`` of ``spice/lna_top.sp``, and the model fails if a part is missing or
+joins other nets than those below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Parts
+     - Two-port
+   * - rfin
+     - wire load ``cwrfin``
+     - shunt
+   * - input loop
+     - Cin (``xcin``), Lg (``xlg``)
+     - series
+   * - n2
+     - Rb (``xrb``) and the start-up switch (``xstart``) to vg, wire load ``cwn2``
+     - shunt
+   * - gate
+     - Rg (``xrg``)
+     - series
+   * - core
+     - lna_core with Rg2 (``xrg2``) and the vcas bypass (``xcbyp``), source
+       closed by Ls (``xls``)
+     - three-port reduced to a two-port
+   * - d
+     - Ld (``xld``) to vdd
+     - shunt
+   * - output
+     - Cout (``xcout``)
+     - series
+   * - rfout
+     - wire load ``cwrfout``, the detector's input (``xdet``)
+     - shunt
+
+vg and vdd are taken as AC ground.
+
+Equations
+---------
+
+A lumped inductor has the top level's series loss for its Q at 2.44 GHz,
+
+.. math::
+
+   Z_L = \frac{\omega_Q L}{Q} + j \omega L, \qquad \omega_Q = 2\pi \cdot 2.44\ \mathrm{GHz},
+
+and a wire load is an ideal capacitor. The kit parts and the cells (Cin, Rg,
+Cout, Rb, the start-up switch and the detector) are used as their simulated
+admittance matrix :math:`Y` and noise correlation matrix :math:`C_Y`, so that
+their corners, temperature coefficients and parasitic capacitance to the
+substrate are those of the kit. A shunt part uses :math:`Y_{11}` and
+:math:`C_{Y,11}` of the port at its signal net.
+
+Noise is carried by correlation matrices in chain form (Hillbrand and Russer,
+"An efficient method for computer aided noise analysis of linear amplifier
+networks", IEEE Transactions on Circuits and Systems, 1976). Densities are
+one-sided, so a resistor at temperature :math:`T` has :math:`4kTR`. A series
+impedance and a shunt admittance have
+
+.. math::
+
+   A = \begin{pmatrix} 1 & Z \\ 0 & 1 \end{pmatrix},\;
+   C_A = \begin{pmatrix} 4kT\,\mathrm{Re}\,Z & 0 \\ 0 & 0 \end{pmatrix}
+   \qquad
+   A = \begin{pmatrix} 1 & 0 \\ Y & 1 \end{pmatrix},\;
+   C_A = \begin{pmatrix} 0 & 0 \\ 0 & 4kT\,\mathrm{Re}\,Y \end{pmatrix},
+
+and a two-port given by :math:`Y` and :math:`C_Y` has
+
+.. math::
+
+   A = -\frac{1}{Y_{21}} \begin{pmatrix} Y_{22} & 1 \\ \det Y & Y_{11} \end{pmatrix},
+   \qquad
+   C_A = T C_Y T^H, \quad T = \begin{pmatrix} 0 & A_{12} \\ 1 & A_{22} \end{pmatrix}.
+
+Stages in cascade multiply, :math:`A = A_1 A_2` and
+:math:`C_A = C_{A1} + A_1 C_{A2} A_1^H`. For the whole lna
+
+.. math::
+
+   S_{21} = \frac{2}{A_{11} + A_{12}/Z_0 + A_{21} Z_0 + A_{22}},
+   \qquad
+   F = 1 + \frac{C_{A,11} + 2\,\mathrm{Re}(C_{A,12} Z_s^*) + |Z_s|^2 C_{A,22}}{4 k T_0\,\mathrm{Re}\,Z_s},
+
+with :math:`Z_0 = Z_s = 50` ohm and :math:`T_0 = 290` K. Every part is at the
+corner's temperature.
+
+The core is a three-port of g1, d and s against vss, so that the bulk and
+every capacitance to vss stay at ground when Ls lifts the source. A two-port
+of gate and drain in series feedback through Ls would lift them too, and read
+S21 0.76 dB high at tt (Design failures, entry Model S21 with the core in
+series feedback). The source port is closed by :math:`Y_s = 1/Z_{Ls}`:
+
+.. math::
+
+   Y'_{ab} = Y_{ab} + t_a Y_{3b}, \quad t_a = -\frac{Y_{a3}}{Y_{33} + Y_s},
+   \qquad
+   C'_Y = P C_Y P^H + 4kT\,\mathrm{Re}\,Y_s\, t t^H, \quad P = (I \mid t),
+
+for :math:`a, b` in 1, 2.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run (deck in the run folder)
+   * - :math:`Y` of lna_core's three-port at codes 0, 5, 8, 10 and 15, 2.29
+       to 2.59 GHz in 10 MHz steps
+     - ``sp`` of lna_core at its own bias (``core.sp``)
+   * - M1's current and vg at every code
+     - operating point at each code (``core.sp``)
+   * - M1's current against gate-source voltage at code 8
+     - ``dc`` sweep of the gate by -20 to 20 mV in 1 mV steps (``core.sp``)
+   * - :math:`C_Y` of the three-port at the same codes
+     - nine ``.noise`` runs a code (``core_noise.sp``)
+   * - :math:`Y` and :math:`C_Y` of Cin, Rb, the start-up switch and Rg
+     - ``sp`` with noise, six ports (``passives_input.sp``)
+   * - :math:`Y` and :math:`C_Y` of Cout and the detector's input
+     - ``sp`` with noise, three ports (``passives_output.sp``)
+   * - L and Q of Lg, Ls and Ld, the wire loads
+     - read from ``spice/lna_top.sp``
+   * - detector shift for a tone at rfout
+     - transient of lna_det and lna_detref at 27 C and 1.8 V (``detector.sp``)
+
+The core deck feeds lna_core as the lna does: the gate from vg, the drain from
+vdd through Ld's loss resistance (7.28 ohm) and the source to ground through
+Ls's (0.46 ohm), each through 1 H and a noiseless resistor, with the ports
+behind 1 F. Rg2 and the vcas bypass are the top level's instances. Ls's
+resistance lifts the source by 3.6 mV at tt, which lowers M1's current at
+code 8 from the 8.33 mA that lna_core draws with its source grounded (as the
+dac bench reads it) to 7.85 mA. The model reads its currents in the core deck,
+so that they are those of the lna.
+
+The kit parts are measured in two decks, because ngspice's ``sp`` slows about
+tenfold for every port past six (Design failures, entry Ports of an sp
+analysis). Each port is biased at its net's dc level, vg on n2 and g1.
+
+Noise of the core
+~~~~~~~~~~~~~~~~~
+
+The noise of ``sp`` leaves out flicker noise, which at 2.44 GHz is still
+0.038 of F - 1 at tt (the noise bench's share_m1_flicker), so :math:`C_Y` of
+the core comes from ``.noise``. Each port is closed by :math:`r` = 0.01 ohm,
+far below the impedance of every port, so that the voltage across it is
+:math:`r` times the port's short-circuit noise current. With every port on
+:math:`r`, the density across port :math:`k` gives :math:`C_{kk}` and that of
+port :math:`k` less port :math:`l` gives the real part of :math:`C_{kl}`. With
+port :math:`l` closed by a reactance :math:`X` (:math:`X = r` at 2.44 GHz)
+instead,
+
+.. math::
+
+   S = r^2 C_{kk} + X^2 C_{ll} - 2 r X\, \mathrm{Im}\, C_{kl}
+
+gives the imaginary part. At tt, code 8, the matrix so found exceeds that of
+``sp`` by a term of nearly rank one in the drain and source ports, the flicker
+noise of the cascode.
+
+Trim steps
+~~~~~~~~~~
+
+:math:`Y` and :math:`C_Y` of the core at 2.44 GHz are interpolated in M1's
+current by the polynomial through the five codes of the ``sp`` runs, and the
+lna is computed at the current that the core deck reads at each code.
+``step_max_db`` is the largest change of S21 between neighbouring codes,
+either way. A scratch run at tt with ``sp`` at all 16 codes put the
+interpolated S21 within 0.0004 dB of the direct one. The model's steps follow
+the currents of the dac as drawn, so a slip in the dac's layout reaches them.
+
+Third-order intercept
+~~~~~~~~~~~~~~~~~~~~~
+
+A cubic :math:`a_0 + a_1 v + a_2 v^2 + a_3 v^3` is fitted by least squares to
+M1's current against its gate-source voltage :math:`v` (the sweep less the
+movement of the source on Ls's resistance). The gate-referred intercept is the
+peak amplitude
+
+.. math::
+
+   V_{IP3} = \sqrt{\frac{4}{3} \left| \frac{a_1}{a_3} \right|},
+
+and the model carries it to the source through the whole network at 2.44 GHz:
+with :math:`H` the gate-source voltage of the core over the source's
+open-circuit voltage,
+
+.. math::
+
+   \mathrm{IIP3} = \frac{(V_{IP3} / |H|)^2}{8 R_s}.
+
+The figure keeps only the core's own third-order term. It leaves out the
+loop's feedback on the third-order product and the second-order term
+(:math:`a_2` = 0.49 A/V\ :sup:`2` against :math:`a_1` = 0.102 A/V at tt)
+mixing through Ls and the input network. Scratch two-tone transients of the
+whole lna at tt, tones at 2.42 and 2.46 GHz and products at 2.38 and 2.50 GHz
+over a 50 ns window after 30 ns, read +6.7 dBm with -30 dBm a tone and
++6.6 dBm with -20 dBm, against +5.3 dBm from the model, so the model reads
+1.4 dB low there. The datasheet curves of the fundamental and the third-order
+output assume the slope of 3 that the two-tone runs show up to -20 dBm; at
+-10 dBm a tone the gain is 0.9 dB compressed.
+
+Detector error
+~~~~~~~~~~~~~~
+
+lna_det and lna_detref are run with test_en high at 27 C and 1.8 V, the
+trim procedure's conditions, with lna_core at code 8 sinking their currents.
+rfout is driven by a tone of the peak that -30 dBm gives at the typical gain
+(14.152 dB). The shift of vdet, tone on (220 to 260 ns) less tone off (5 to
+20 ns), is converted by the procedure's law with its detector constant, and
+``detector_error_db`` is the gain so read less the gain that made the tone.
+The transient takes about 35 s, so it runs beside the other decks.
+
+Figures
+-------
+
+The runs are ``signoff sim signoff/lna.toml model --corner C`` with ``--out``
+to a folder outside the repository, on the extracted core: run 1 at tt, 2 at
+ss, 3 at ss_cold and 4 at ff. Each
+took 41 to 53 s of wall time, two single-thread ngspice runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (1)
+     - ss (2)
+     - ss_cold (3)
+     - ff (4)
+   * - S21, model (dB)
+     - 14.153
+     - 14.028
+     - 14.128
+     - 14.593
+   * - S21, model less transistors (dB)
+     - +0.0003
+     - +0.0003
+     - +0.0005
+     - +0.0005
+   * - NF, model (dB)
+     - 3.516
+     - 4.473
+     - 3.054
+     - 2.374
+   * - NF, model less ``.noise`` (dB)
+     - +0.009
+     - +0.011
+     - +0.007
+     - +0.010
+   * - largest trim step (dB)
+     - 0.307
+     - 0.318
+     - 0.338
+     - 0.268
+   * - M1's current at code 8 (mA)
+     - 7.850
+     - 8.661
+     - 6.249
+     - 7.068
+   * - gate-referred intercept (mV peak)
+     - 480
+     - 1011
+     - 352
+     - 323
+   * - IIP3 (dBm)
+     - +5.3
+     - +11.9
+     - +2.5
+     - +2.7
+   * - detector error at 27 C and 1.8 V (dB)
+     - -0.012
+     - -0.097
+     - -0.097
+     - +0.183
+
+ss and ss_cold share the detector's figure, since it is run at 27 C and 1.8 V
+on the same process. The intercept at ss is high because M1's third-order
+term there lies near its zero crossing between weak and strong inversion, so
+the figure is sensitive to the bias.
+
+At tt the model's S21 runs from 12.33 dB at code 0 to 15.06 dB at code 15 and
+its NF from 3.96 to 3.32 dB. Over 2.29 to 2.59 GHz at code 8, S21 falls from
+14.71 to 13.37 dB and NF rises from 3.41 to 3.63 dB.
+
+The curves are written to ``model.json`` in the run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - ``frequency_ghz``, ``s21_db``, ``nf_db``
+     - S21 and NF at code 8 over 2.29 to 2.59 GHz
+   * - ``code``, ``m1_current_ma``, ``s21_code_db``, ``nf_code_db``
+     - M1's current, S21 and NF at 2.44 GHz at every code
+   * - ``pin_dbm``, ``fundamental_dbm``, ``third_order_dbm``
+     - output of a tone and of its third-order product against the
+       available input power, -40 to 0 dBm, from the model's S21 and IIP3
+   * - ``corner``, ``temp_c``, ``iip3_dbm``
+     - the run's corner and temperature, and the intercept
+
+Verification
+------------
+
+The rows of the model in ``signoff/lna.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - model_s21
+     - ``model.s21_error_db``
+     - within 0.5 dB
+   * - model_nf
+     - ``model.nf_error_db``
+     - within 0.05 dB
+   * - model_trim_step
+     - ``model.step_max_db``
+     - at most 0.5 dB
+   * - iip3 (stretch)
+     - ``model.iip3_dbm``
+     - at least -10 dBm
+
+The bound of model_nf is tight on purpose. The model's noise is that of the
+same devices by exact two-port algebra, so it differs from ``.noise`` of the
+whole lna only by what it holds at AC ground (0.011 dB at most at the four
+corners), and 0.05 dB still fails a dropped source as small as M1's flicker
+noise, which read 0.074 dB at tt when ``sp``'s noise was used.
+
+The planted fault ``tests/faults/dac_bits_swapped.patch`` gives bits 2 and 3
+of the dac each other's unit count in the layout script's array table. It
+fails model_trim_step at every corner (0.99 to 1.34 dB, the worst at
+ss_cold). ``signoff run signoff/lna.toml --only faults`` took 167 s for the
+faulted copy (layout, extraction and the model bench at four corners).
+
+``tests/test_model.py`` holds the known answers: an input loop of ideal parts
+(Cin, Lg, Rg, a transconductor with its drain noise, Ls) whose S21, noise
+figure and gate voltage are worked out at resonance, matched resistive pads
+whose noise figure is their loss, a tee closed at one port, a cubic of known
+intercept, correlation matrices rebuilt from their terminated densities, and
+truncated, garbled and mismatched inputs that must fail.

@@ -349,8 +349,11 @@ noise, which read 0.074 dB at tt when ``sp``'s noise was used.
 The planted fault ``tests/faults/dac_bits_swapped.patch`` gives bits 2 and 3
 of the dac each other's unit count in the layout script's array table. It
 fails model_trim_step at every corner (0.99 to 1.34 dB, the worst at
-ss_cold). ``signoff run signoff/lna.toml --only faults`` took 167 s for the
-faulted copy (layout, extraction and the model bench at four corners).
+ss_cold), against 0.27 to 0.34 dB on the clean tree. ``signoff run
+signoff/lna.toml --only faults`` took 167 s for the faulted copy (layout,
+extraction and the model bench at four corners). Its clean copy runs every row
+of the specification, the trim bench included, and was stopped before it
+ended, so the faults check has not yet been run to its verdict.
 
 ``tests/test_model.py`` holds the known answers: an input loop of ideal parts
 (Cin, Lg, Rg, a transconductor with its drain noise, Ls) whose S21, noise

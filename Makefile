@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup tables sparams trim detect ctrl flow datasheet layout extract test
+.PHONY: setup tables sparams trim detect model ctrl flow datasheet layout extract test
 
 setup: build/setup.stamp
 
@@ -25,6 +25,9 @@ trim: setup layout
 
 detect: setup layout
 	signoff sim signoff/lna.toml detect --corner $(CORNER)
+
+model: setup layout
+	signoff sim signoff/lna.toml model --corner $(CORNER)
 
 ctrl: setup
 	signoff sim signoff/lna.toml ctrl --corner tt

@@ -115,6 +115,14 @@ of the detect bench at each corner with -30 dBm at rfin.
 
 .. image:: datasheet/detector.png
 
+The fundamental and third-order output of the Python model against the
+available power per tone at the four corners, with the small-signal lines
+carried on to the intercept. The model keeps only the core's own third-order
+term. Two-tone transients of the whole amplifier at tt read 1.4 dB above the
+model (Model, section Third-order intercept).
+
+.. image:: datasheet/iip3.png
+
 Trim procedure and test mode
 ----------------------------
 
@@ -140,6 +148,14 @@ eight rising sclk edges with sload low, which shift sdata in MSB first, and
 one rising edge with sload high, which copies the frame into the register.
 rst_n is asynchronous and active low. The serial clock may run at up to
 20 MHz.
+
+In the function bench lna_ctrl runs in Icarus under ngspice's d_cosim. The
+tester holds rst_n low through the supply ramp and then sends one frame at
+20 MHz through 50 ohm, and the register drives the trim and test pins through
+bridges of 200 ps edges and CMOS buffers on vdd. The frame's load edge is at
+525 ns. A frame of code 8 with the test mode off leaves the amplifier as reset
+left it, and a frame of code 15 raises the gain read at 1 us by the step that
+the sparams bench gives.
 
 .. list-table::
    :header-rows: 1

@@ -223,6 +223,42 @@ def plot_detector(spec, target):
     plt.close(figure)
 
 
+def read_model(path):
+    try:
+        model = json.loads(path.read_text())
+        curves = {name: np.asarray(model[name], dtype=float) for name in ("pin_dbm", "fundamental_dbm", "third_order_dbm")}
+        iip3 = float(model["iip3_dbm"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if len({len(curve) for curve in curves.values()}) != 1 or not all(np.all(np.isfinite(curve)) for curve in curves.values()):
+        raise MeasurementError(f"{path}: the model's curves differ in length or are not finite")
+    return curves, iip3
+
+
+def plot_iip3(spec, target):
+    """Fundamental and third-order output of the model at each corner, extended to their intercept."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.8))
+    for corner in CORNERS:
+        curves, iip3 = read_model(corner_file(spec / "model", "{corner}/model.json", corner))
+        colour = COLOURS[corner]
+        axes.plot(curves["pin_dbm"], curves["fundamental_dbm"], color=colour, label=f"{corner}, IIP3 {iip3:+.1f} dBm")
+        axes.plot(curves["pin_dbm"], curves["third_order_dbm"], "--", color=colour)
+        # the small-signal lines, of slopes 1 and 3, carried on to the intercept
+        last = curves["pin_dbm"][-1]
+        extension = np.array([last, max(last, iip3)])
+        axes.plot(extension, curves["fundamental_dbm"][-1] + (extension - last), ":", color=colour)
+        axes.plot(extension, curves["third_order_dbm"][-1] + 3 * (extension - last), ":", color=colour)
+        axes.plot([iip3], [curves["fundamental_dbm"][-1] + iip3 - last], "o", color=colour, markersize=4)
+    axes.set_xlabel("available input power per tone (dBm)")
+    axes.set_ylabel("output power (dBm)")
+    axes.set_title("model: fundamental solid, third order dashed", fontsize="medium")
+    axes.legend(fontsize="small")
+    axes.grid(True)
+    figure.tight_layout()
+    figure.savefig(target, dpi=DPI)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
@@ -237,6 +273,7 @@ def main(argv=None):
         plot_stability(spec, args.out / "stability.png")
         plot_trim(spec, args.out / "trim.png")
         plot_detector(spec, args.out / "detector.png")
+        plot_iip3(spec, args.out / "iip3.png")
     except (MeasurementError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 import pytest
 
-from lna.datasheet import limit_text, read_gains, read_values, spread
+from lna.datasheet import limit_text, read_gains, read_model, read_values, spread
 from lna.errors import MeasurementError
 
 ENTRIES = [("tt code=0", 3.48), ("tt code=8", 2.44), ("ss_cold code=15", 1.66), ("ff code=8", 2.36)]
@@ -68,3 +68,25 @@ def test_read_gains_missing_code(tmp_path):
     log.write_text("".join(f"read_gain_code{code}_db = 13.0\n" for code in range(15)))
     with pytest.raises(MeasurementError, match="not 0 to 15"):
         read_gains(log)
+
+
+# the model's curves
+
+def test_read_model(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text('{"pin_dbm": [-40, -30], "fundamental_dbm": [-26, -16], "third_order_dbm": [-116, -86], "iip3_dbm": 5.3}')
+    curves, iip3 = read_model(path)
+    assert iip3 == 5.3 and list(curves["third_order_dbm"]) == [-116, -86]
+
+
+@pytest.mark.parametrize("text", [
+    '{"pin_dbm": [-40, -30], "fundamental_dbm": [-26, -16], "third_order_dbm": [-116, -86]}',
+    '{"pin_dbm": [-40, -30], "fundamental_dbm": [-26], "third_order_dbm": [-116, -86], "iip3_dbm": 5.3}',
+    '{"pin_dbm": [-40, -30], "fundamental_dbm": [-26, NaN], "third_order_dbm": [-116, -86], "iip3_dbm": 5.3}',
+    '{"pin_dbm": [-40, -30], "fundamental_dbm": [-26, -16], "third_order_dbm": [-116, -86], "iip3_dbm": 5.3',
+])
+def test_garbled_model(tmp_path, text):
+    path = tmp_path / "model.json"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_model(path)

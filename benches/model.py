@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from lna import detector, model, noise, stability
-from lna.bench import ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
+from lna.bench import NOISE_BODY, ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
 from lna.printed import read_values
 from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, TONE_DBM
@@ -241,13 +241,8 @@ vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
 
 
 def transistor_nf_db(temp_c):
-    body = """vtest_en test_en 0 0
-vsource src 0 dc 0 ac 1
-rsource src rfin 50
-rload rfout 0 50 noisy=0
-.options sparse"""
     control = f"noise v(rfout) vsource lin 1 {model.F0_HZ:g} {model.F0_HZ:g} 1\nprint onoise_spectrum onoise_rsource > amplifier_noise.txt"
-    ngspice("amplifier_noise", deck("model: noise figure of the whole lna at code 8", body, control))
+    ngspice("amplifier_noise", deck("model: noise figure of the whole lna at code 8", NOISE_BODY, control))
     return noise.noise_figure_db(*noise.read_densities(run_folder() / "amplifier_noise.txt"), temp_c)
 
 

@@ -3,14 +3,9 @@ import importlib.util
 import numpy as np
 
 from lna import noise
-from lna.bench import ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
+from lna.bench import NOISE_BODY, ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
 
-BODY = """vtest_en test_en 0 0
-vsource src 0 dc 0 ac 1
-rsource src rfin 50
-rload rfout 0 50 noisy=0
-.options sparse"""
 
 CONTROL = """noise v(rfout) vsource lin 1 2.44e9 2.44e9 1
 setplot noise1
@@ -26,7 +21,7 @@ wrdata sweep.txt onoise_spectrum onoise_rsource"""
 
 def nf_sweep(temp_c):
     """NF from 2.2 to 2.7 GHz for the datasheet, written to nf_sweep.txt."""
-    ngspice("sweep", deck("noise figure against frequency at code 8", BODY, SWEEP))
+    ngspice("sweep", deck("noise figure against frequency at code 8", NOISE_BODY, SWEEP))
     path = run_folder() / "sweep.txt"
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
@@ -49,13 +44,13 @@ def lumped_cells():
 
 def main():
     temp_c = corner_temp_c()
-    ngspice("noise", deck("noise figure at code 8", BODY, CONTROL.format(name="noise")))
+    ngspice("noise", deck("noise figure at code 8", NOISE_BODY, CONTROL.format(name="noise")))
     path = run_folder() / "noise.txt"
     print(f"nf_db = {noise.noise_figure_db(*noise.read_densities(path), temp_c):.4f}")
     for name, share in noise.shares(path, temp_c).items():
         print(f"share_{name} = {share:.4f}")
 
-    ngspice("lumped", deck("noise figure at code 8, m1 as one instance", BODY, CONTROL.format(name="lumped"), cells=lumped_cells()))
+    ngspice("lumped", deck("noise figure at code 8, m1 as one instance", NOISE_BODY, CONTROL.format(name="lumped"), cells=lumped_cells()))
     lumped = noise.noise_figure_db(*noise.read_densities(run_folder() / "lumped.txt"), temp_c)
     print(f"nf_lumped_db = {lumped:.4f}")
 

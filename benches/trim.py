@@ -2,7 +2,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 from lna import detector, noise, stability, trim
-from lna.bench import corner_temp_c, deck, ngspice, run_folder, run_script
+from lna.bench import NOISE_BODY, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
 from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, TONE_DBM
 
@@ -75,13 +75,8 @@ vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
 
 
 def noise_figure(code):
-    body = """vtest_en test_en 0 0
-vsource src 0 dc 0 ac 1
-rsource src rfin 50
-rload rfout 0 50 noisy=0
-.options sparse"""
     control = "noise v(rfout) vsource lin 1 2.44e9 2.44e9 1\nprint onoise_spectrum onoise_rsource > noise.txt"
-    ngspice("noise", deck("noise figure with the picked code", body, control, code))
+    ngspice("noise", deck("noise figure with the picked code", NOISE_BODY, control, code))
     return noise.noise_figure_db(*noise.read_densities(run_folder() / "noise.txt"), corner_temp_c())
 
 

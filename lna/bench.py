@@ -24,6 +24,14 @@ catest atest 0 5p
 xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
 """
 
+# the lna between a 50 ohm source and a noiseless 50 ohm load for .noise, which
+# needs sparse matrices because KLU breaks it
+NOISE_BODY = """vtest_en test_en 0 0
+vsource src 0 dc 0 ac 1
+rsource src rfin 50
+rload rfout 0 50 noisy=0
+.options sparse"""
+
 
 def run_folder():
     return Path(os.environ["SIGNOFF_DIR"])

@@ -117,7 +117,8 @@ def characteristics(build, run):
             least, typical, greatest = spread(entries)
             met = ("min" not in row or least >= row["min"]) and ("max" not in row or greatest <= row["max"])
             unit = f" {row['unit']}" if row.get("unit") else ""
-            groups[group].append((about, number(least) + unit, number(typical) + unit, number(greatest) + unit, limit_text(row), "yes" if met else "no"))
+            cells = [number(value) + unit if value is not None else "" for value in (least, typical, greatest)]
+            groups[group].append((about, *cells, limit_text(row), "yes" if met else "no"))
     text = HEADER.format(run=run)
     text += table("Over the four corners", groups["corners"]) + "\n"
     text += table("Over mismatch at the typical corner", groups["mismatch"]) + "\n"

@@ -38,10 +38,13 @@ start-up switch are schematics.
 
 Figures from `signoff run signoff/lna.toml` and `signoff run
 signoff/lna_core.toml`, run by `.ci/run` with an empty HOME in a clean clone of
-commit 710ffe7 (21 min 40 s of wall time on 8 cores; the trim procedure is the
-slowest bench, about 16 minutes a corner with the corners side by side), worst
-over the four corners tt, ss (1.62 V, 85 C, res and cap high), ss_cold
-(1.62 V, -40 C) and ff (1.98 V, -40 C).
+commit 59bca92 (`make test` took 26 min 2 s of wall time on 8 cores; the trim
+procedure is the slowest bench, about 17 minutes a corner with the corners
+side by side), worst over the four corners tt, ss (1.62 V, 85 C, res and cap
+high), ss_cold (1.62 V, -40 C) and ff (1.98 V, -40 C). Both runs end in
+SIGNOFF PASS, and `signoff/pending` is empty. The datasheet
+(`doc/datasheet.rst`) gives least, typical and greatest of every row from the
+same run.
 
 Every bench of `signoff/lna.toml` simulates lna_core as extracted from its
 layout (wiring capacitance, no wiring resistance), with the detector, its
@@ -49,7 +52,9 @@ reference, the mux, the start-up switch and the lumped parts of the top level
 as schematics. signoff's table calls these figures "on the schematic", because
 part of the circuit is. f_k is of M1 as the schematic writes it, the same
 definition as the cascode's, biased at the operating point of the whole
-amplifier with the extracted core.
+amplifier with the extracted core. The model rows come from the Python model,
+fed by block runs at the same corner, and the register's rows from Icarus and
+the OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -63,19 +68,24 @@ amplifier with the extracted core.
 | test-pin gain less S21, -30 dBm | within 1 dB | +0.18 dB | ff at 27 C | met |
 | the same over 10 mismatch samples | within 1 dB | -0.022 dB | tt at 27 C | met |
 | supply power, code 8 | at most 15 mW | 14.73 mW | tt | met |
-| gain of the whole circuit from power-up, tt | at least 10 dB | 14.06 dB | tt | met |
+| gain of the whole circuit from power-up, code 8 loaded by lna_ctrl, tt | at least 10 dB | 14.06 dB | tt | met |
 | the same at every corner | at least 10 dB | 13.92 dB | ss | met |
-| settling after the supply ramp | at most 680 ns | 246 ns | ss_cold | met |
+| model S21 less transistors | within 0.5 dB | +0.0005 dB | ss_cold, ff | met |
+| register bench failures | 0 | 0 | RTL and Yosys netlist | met |
+| outputs unknown after reset | 0 | 0 | RTL and Yosys netlist | met |
+| violations after detailed routing | 0 | 0 | flow | met |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | 28.07 ns | slow | met |
+| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.101 ns | fast | met |
 | S21 at code 8, lna_core's own configuration | at least 10 dB | 14.03 dB | ss | met |
 | NF at tt (stretch) | at most 3 dB | 3.51 dB | tt | missed, gates nothing |
-| model S21 less transistors, IIP3 (stretch) | | | | model not built, in `signoff/pending` |
-| register bench and reset, flow routing and slack | | | | not built, in `signoff/pending` |
+| IIP3 of the model (stretch) | at least -10 dBm | +2.5 dBm | ss_cold | met |
 
 lna_core's own configuration passes DRC (KLayout and Magic's full rules), LVS
-and extraction, and ends in SIGNOFF PASS. The whole amplifier's run ends in
-SIGNOFF OPEN, with only the items of `signoff/pending` open. Both planted
-faults are caught: the vcas bypass drawn 5 by 5 um fails S21 at code 8
-(9.77 dB at tt), and the replica drawn one finger short fails LVS.
+and extraction. All four planted faults are caught: the vcas bypass drawn 5 by
+5 um fails S21 at code 8, the replica drawn one finger short fails LVS, the
+dac's bits 2 and 3 drawn with each other's unit counts fail the model's trim
+step (0.99 to 1.34 dB), and a shift register that also shifts on the load edge
+fails the register bench.
 
 The project's own rows in the same run:
 
@@ -88,6 +98,12 @@ The project's own rows in the same run:
 | vds of M1 at codes 0 and 15 | at least 0.35 V | 0.413 V | ss, code 15 | met |
 | the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.390 V | code 15 | met |
 | vdd less vg, vdd less vcas | at least 0.3 V | 0.794 V, 0.343 V | ss_cold | met |
+| settling after the supply ramp | at most 680 ns | 246 ns | ss_cold | met |
+| code and test pins after lna_ctrl's frame of code 8 | code 8, test pins low | 8, none high | every corner | met |
+| gain change after a frame of code 15 | at least 0.5 dB | +0.73 dB | ff | met |
+| code after a frame of code 15 | code 15 | 15 | every corner | met |
+| model NF less .noise | within 0.05 dB | +0.011 dB | ss | met |
+| largest step of the model's S21 | at most 0.5 dB | 0.34 dB | ss_cold | met |
 | S21 at code 8, 10 mismatch samples | at least 10 dB | 13.93 dB | tt | met |
 | mean less and plus 3 sigma of the same | 13.25 to 15.98 dB | 13.72 to 14.48 dB | tt | met |
 | smallest and largest dac step, 10 samples | 0.5 to 1.5 LSB | 0.85, 1.09 LSB | tt | met |
@@ -97,7 +113,9 @@ The project's own rows in the same run:
 
 f_k of the bare M1 is held to 2.4 GHz at tt, where the specification states it.
 At ff (res low, -40 C) it reads 2.66 GHz, while the amplifier's least k there
-is above 2.
+is above 2. The model's IIP3 keeps only the core's own third-order term, and
+two-tone transients at tt read 1.4 dB above it (the notes Model, section
+Third-order intercept).
 
 ![S21, S11, k and abs(delta) at tt, code 8](doc/sparams_tt.png)
 
@@ -227,6 +245,10 @@ follows `make test`; `RUN="..."` names the run in the generated tables.
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. The Python model, the register lna_ctrl with its flow and their
-planted faults are not built yet.
+`signoff/pending`, which CI prints, is empty: every row, cell and fault of the
+specification is built and met. Three stretch rows are missed and gate
+nothing: NF at tt (3.51 dB against 3 dB), NF with M1 as one instance (4.63 dB
+at ss) and f_k at ff (2.66 GHz). The extraction carries no wiring resistance.
+The flow's own `make lvs` fails as installed on a cell of the platform's
+netlist, so the routed lna_ctrl is checked by the router's DRC count and by
+timing alone (the notes Place and route of lna_ctrl).

@@ -6,9 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from lna import detector, model, noise, stability
-from lna.bench import NOISE_BODY, ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
+from lna.bench import BIAS_AND_TRIM, NOISE_BODY, ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
-from lna.printed import read_values
+from lna.printed import read_values, read_wrdata
 from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, TONE_DBM
 
 TOP = ROOT / "spice" / "lna_top.sp"
@@ -22,22 +22,11 @@ SWEEP_V = 0.02
 SWEEP_STEP_V = 0.001
 PIN_DBM = np.arange(-40.0, 1.0, 1.0)
 
-TRIM = """vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
-vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim3 trim3 0 {vdd*floor(code/8)}"""
-
 
 def block_deck(title, body, control, temp_c=None, vdd=None):
-    lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".include {TOP}", f".include {ROOT}/benches/ibias.sp"]
-    if temp_c is not None:
-        lines.append(f".temp {temp_c:g}")
-    if vdd is not None:
-        lines.append(f".param vdd={vdd:g}")
-    lines += [f".param code={NOMINAL_CODE}", "vdd vdd 0 {vdd}", "xibias ibias ibias_source", TRIM, body]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
-    return "\n".join(lines)
+    """A deck of blocks at code 8 with the bias and trim sources, and wrdata writing named vectors on one scale."""
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", control])
+    return deck(title, body, control, NOMINAL_CODE, temp_c=temp_c, vdd=vdd, stimulus=BIAS_AND_TRIM)
 
 
 def instance_line(found, nets):
@@ -100,12 +89,12 @@ def core_figures(log):
     three_ports = {}
     for code in FIT_CODES:
         path = folder / f"core{code}.txt"
-        vectors = model.read_wrdata(path)
+        vectors = read_wrdata(path)
         if len(vectors["scale"]) != POINTS:
             raise MeasurementError(f"{path}: {len(vectors['scale'])} frequencies, the sweep has {POINTS}")
         three_ports[code] = (vectors["scale"], model.port_matrix(vectors, (1, 2, 3), "y", path))
 
-    transfer = model.read_wrdata(folder / "transfer.txt")
+    transfer = read_wrdata(folder / "transfer.txt")
     for name in ("i(vmeter)", "v(s)"):
         if name not in transfer:
             raise MeasurementError(f"{folder / 'transfer.txt'}: no {name} vector")
@@ -154,7 +143,7 @@ def core_noise(henry):
     folder = run_folder()
 
     def density(name):
-        vectors = model.read_wrdata(folder / name)
+        vectors = read_wrdata(folder / name)
         if "onoise_spectrum" not in vectors or len(vectors["scale"]) != POINTS:
             raise MeasurementError(f"{folder / name}: no onoise_spectrum over {POINTS} frequencies")
         return vectors["scale"], np.abs(vectors["onoise_spectrum"]) ** 2
@@ -201,7 +190,7 @@ def passives(parts, vg):
         text, ports = passives_deck(parts, names, vg, f"{name}.txt")
         ngspice(name, text)
         path = run_folder() / f"{name}.txt"
-        vectors = model.read_wrdata(path)
+        vectors = read_wrdata(path)
         if len(vectors["scale"]) != POINTS:
             raise MeasurementError(f"{path}: {len(vectors['scale'])} frequencies, the sweep has {POINTS}")
         if frequencies is not None and not np.allclose(vectors["scale"], frequencies, rtol=1e-7):

@@ -1,11 +1,9 @@
 import importlib.util
 
-import numpy as np
-
 from lna import noise
 from lna.bench import NOISE_BODY, ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
-
+from lna.printed import read_wrdata
 
 CONTROL = """noise v(rfout) vsource lin 1 2.44e9 2.44e9 1
 setplot noise1
@@ -23,13 +21,11 @@ def nf_sweep(temp_c):
     """NF from 2.2 to 2.7 GHz for the datasheet, written to nf_sweep.txt."""
     ngspice("sweep", deck("noise figure against frequency at code 8", NOISE_BODY, SWEEP))
     path = run_folder() / "sweep.txt"
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if table.shape != (26, 3):
-        raise MeasurementError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected 26 of 3")
-    rows = [f"{freq:.6e} {noise.noise_figure_db(total, source, temp_c):.4f}\n" for freq, total, source in table]
+    vectors = read_wrdata(path)
+    if any(name not in vectors for name in ("onoise_spectrum", "onoise_rsource")) or len(vectors["scale"]) != 26:
+        raise MeasurementError(f"{path}: no onoise_spectrum and onoise_rsource over 26 frequencies")
+    table = zip(vectors["scale"], vectors["onoise_spectrum"], vectors["onoise_rsource"])
+    rows = [f"{freq:.6e} {noise.noise_figure_db(float(total), float(source), temp_c):.4f}\n" for freq, total, source in table]
     (run_folder() / "nf_sweep.txt").write_text("frequency_hz nf_db\n" + "".join(rows))
 
 

@@ -10,14 +10,15 @@ from lna.errors import MeasurementError
 
 ROOT = Path.cwd()
 
-# the lna with its bias, trim code and test pins, as every deck drives it
-STIMULUS = """
+# the bias current and the trim code, and the lna with its test pins, as every deck drives them
+BIAS_AND_TRIM = """
 xibias ibias ibias_source
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim3 trim3 0 {vdd*floor(code/8)}
-vsel0 test_sel0 0 {vdd*sel0}
+"""
+STIMULUS = BIAS_AND_TRIM + """vsel0 test_sel0 0 {vdd*sel0}
 vsel1 test_sel1 0 0
 ratest atest 0 10meg
 catest atest 0 5p
@@ -41,8 +42,11 @@ def corner_temp_c():
     return float(os.environ["SIGNOFF_TEMP"])
 
 
-def deck(title, body, control, code=8, cells=None, temp_c=None, vdd=None):
-    """A deck of the whole lna: signoff's header, the cells (signoff's netlist unless given), the top level."""
+def deck(title, body, control, code=8, cells=None, temp_c=None, vdd=None, stimulus=STIMULUS):
+    """A deck of the whole lna: signoff's header, the cells (signoff's netlist unless given), the top level.
+
+    A block bench passes BIAS_AND_TRIM as the stimulus and places its blocks in the body.
+    """
     cells = cells or [f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", *cells]
     lines += [f".include {ROOT}/spice/lna_top.sp", f".include {ROOT}/benches/ibias.sp"]
@@ -50,7 +54,7 @@ def deck(title, body, control, code=8, cells=None, temp_c=None, vdd=None):
         lines.append(f".temp {temp_c:g}")
     if vdd is not None:
         lines.append(f".param vdd={vdd:g}")
-    lines += [f".param code={code} sel0=0", "vdd vdd 0 {vdd}", STIMULUS, body, ".control", control, ".endc", ".end", ""]
+    lines += [f".param code={code} sel0=0", "vdd vdd 0 {vdd}", stimulus, body, ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -275,38 +275,6 @@ def at_current(currents, values, current):
 
 # ngspice output
 
-def read_wrdata(path):
-    """Vectors of a file written by wrdata with wr_singlescale and wr_vecnames: the scale and each vector by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: no data lines")
-    header, rows = lines[0], lines[1:]
-    try:
-        table = np.array([[float(field) for field in row] for row in rows if len(row) == len(header)])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if len(table) != len(rows):
-        short = next(number for number, row in enumerate(rows, start=2) if len(row) != len(header))
-        raise MeasurementError(f"{path}:{short}: {len(rows[short - 2])} fields, the header names {len(header)}")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: NaN or infinite value")
-
-    vectors = {"scale": table[:, 0]}
-    column = 1
-    while column < len(header):
-        name = header[column].lower()
-        if column + 1 < len(header) and header[column + 1].lower() == name:
-            vectors[name] = table[:, column] + 1j * table[:, column + 1]
-            column += 2
-        else:
-            vectors[name] = table[:, column]
-            column += 1
-    return vectors
-
-
 def port_matrix(vectors, ports, prefix, path="data"):
     """The (points, n, n) matrix of the vectors prefix_i_j over the given port numbers."""
     size = len(ports)

@@ -6,6 +6,7 @@ import pytest
 
 from lna import model
 from lna.errors import MeasurementError
+from lna.printed import read_wrdata
 
 K = 1.380649e-23
 T0_C = 290.0 - 273.15
@@ -202,7 +203,7 @@ WRDATA = """ frequency       y_1_1           y_1_1           cy_1_1          cy_
 def test_wrdata_is_read_as_complex_vectors(tmp_path):
     path = tmp_path / "two.txt"
     path.write_text(WRDATA)
-    vectors = model.read_wrdata(path)
+    vectors = read_wrdata(path)
     assert list(vectors["scale"]) == [2.43e9, 2.44e9]
     assert vectors["y_1_1"][1] == pytest.approx(1.5e-2 + 1.82602471e-2j)
     assert model.port_matrix(vectors, (1,), "cy")[0, 0, 0] == pytest.approx(2.48640992e-22)
@@ -212,25 +213,25 @@ def test_wrdata_is_read_as_complex_vectors(tmp_path):
 
 def test_truncated_or_garbled_output_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
-        model.read_wrdata(tmp_path / "absent.txt")
+        read_wrdata(tmp_path / "absent.txt")
     truncated = tmp_path / "truncated.txt"
     truncated.write_text(WRDATA[:-30])
     with pytest.raises(MeasurementError, match=":3: 4 fields"):
-        model.read_wrdata(truncated)
+        read_wrdata(truncated)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(WRDATA.replace("1.82602471e-02", "1.826O2471e-02"))
     with pytest.raises(MeasurementError, match="garbled.txt"):
-        model.read_wrdata(garbled)
+        read_wrdata(garbled)
     header = tmp_path / "header.txt"
     header.write_text(WRDATA.splitlines()[0] + "\n")
     with pytest.raises(MeasurementError, match="no data"):
-        model.read_wrdata(header)
+        read_wrdata(header)
 
 
 def test_missing_vector_or_frequency_fails(tmp_path):
     path = tmp_path / "two.txt"
     path.write_text(WRDATA)
-    vectors = model.read_wrdata(path)
+    vectors = read_wrdata(path)
     with pytest.raises(MeasurementError, match="no y_1_2"):
         model.port_matrix(vectors, (1, 2), "y", path)
     with pytest.raises(MeasurementError, match="no point at"):

@@ -42,7 +42,8 @@ commit 59bca92 (`make test` took 26 min 2 s of wall time on 8 cores; the trim
 procedure is the slowest bench, about 17 minutes a corner with the corners
 side by side), worst over the four corners tt, ss (1.62 V, 85 C, res and cap
 high), ss_cold (1.62 V, -40 C) and ff (1.98 V, -40 C). Both runs end in
-SIGNOFF PASS, and `signoff/pending` is empty. The datasheet
+SIGNOFF PASS, and `signoff/pending` is empty. A second clean-clone run, of
+commit 8f7588a, wrote the same values.csv (`make test` 25 min 3 s). The datasheet
 (`doc/datasheet.rst`) gives least, typical and greatest of every row from the
 same run.
 

@@ -47,17 +47,20 @@ PORTS = "\n".join(f"vport{number} {node} 0 dc 0 ac 1 portnum {number} z0 50" for
 
 def core_body(parts, ld_series_ohm, ls_series_ohm, ports):
     gate_network = "\n".join(instance_line(parts[name], {"vss": "0"}) for name in ("xrg2", "xcbyp"))
+    # the wiring carries the bias only, behind the chokes
+    wiring = "\n".join((instance_line(parts["rwire_s"], {"sl": "sourcewire"}), instance_line(parts["rwire_d"], {"dl": "drainwire"})))
     return f"""vtest_en test_en 0 0
 xcore g1 g2 s d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdd vdd vdd 0 lna_core
 {gate_network}
+{wiring}
 vsweep gatefeed vg dc 0
 lgate gatefeed g1 1
 cgate g1 gport 1
 vmeter vdd drainmeter 0
 rfeed drainmeter drainfeed {ld_series_ohm:.6g} noisy=0
-ldrain drainfeed d 1
+ldrain drainfeed drainwire 1
 cdrain d dport 1
-rsource s sourcefeed {ls_series_ohm:.6g} noisy=0
+rsource sourcewire sourcefeed {ls_series_ohm:.6g} noisy=0
 lsource sourcefeed 0 1
 csource s sport 1
 {ports}
@@ -99,7 +102,7 @@ def core_figures(log):
         if name not in transfer:
             raise MeasurementError(f"{folder / 'transfer.txt'}: no {name} vector")
 
-    # the gate-source voltage, as the source moves a little on ls's resistance
+    # the gate-source voltage, as the source moves a little on the resistance of ls and its wiring
     source = transfer["v(s)"]
     gate_source = transfer["scale"] - (source - np.interp(0, transfer["scale"], source))
     return currents, vg, three_ports, gate_source, transfer["i(vmeter)"]

@@ -29,16 +29,17 @@ run or test that now covers it. Rows named in the last column are rows of
        so the gain peaks and falls with code and the slow die cannot be trimmed
        up.
      - high
-     - The replica copies M1 and M2 at 1:18 and is fed by the dac. vcas comes
+     - The replica copies M1 and M2 at 1:36 and is fed by the dac. vcas comes
        from a copy of M2 over a low-vt diode, so vds of M1 is held between
-       0.43 and 0.56 V at every corner and code, and M1r sees the same vds.
+       0.40 and 0.54 V at every corner and code (0.38 V at the fast, hot,
+       low-supply crossing), and M1r sees the same vds.
      - rows ``k``, ``delta`` at codes 0, 8 and 15; ``m1_vds`` at codes 0 and
        15 at every corner; read gain against code printed by ``make trim``
    * - R3
      - Sizing the dac steps by "S21 moves half as much as gm" ignores the loss
        in the input loop, so the steps come out too large at ff.
      - high
-     - The dac base and unit (70 and 6 units of ibias/6) were sized from the
+     - The dac base and unit (45 and 3 units of ibias/6) were sized from the
        simulated S21 against code.
      - row ``trim_step`` (largest read step at most 0.5 dB), row
        ``s21_trimmed``
@@ -46,8 +47,8 @@ run or test that now covers it. Rows named in the last column are rows of
      - A linear dac centred on code 8 reaches only 15/8 of the current, which
        cannot buy a symmetric 2 dB range with 0.5 dB steps.
      - medium
-     - The range is set from the simulated spread: code 0 is 0.6 and code 15
-       1.36 of the code-8 current, 11.3 to 15.0 dB at tt.
+     - The range is set from the simulated spread: code 0 is 0.65 and code 15
+       1.30 of the code-8 current, 12.5 to 15.0 dB at tt.
      - ``sparams`` at codes 0, 8 and 15 at every corner, row ``power`` at code 8
    * - R5
      - With a constant ibias, gm rises 1.1 to 1.75 dB from 27 C to -40 C and the
@@ -61,14 +62,14 @@ run or test that now covers it. Rows named in the last column are rows of
      - NF at ss was budgeted with typical gm and a fixed Rg, and M2's noise
        through a one-end gate contact was left out.
      - high
-     - M2's gate is contacted at both ends (Rg2 5.4 ohm), gm is held by ibias,
+     - M2's gate is contacted at both ends (Rg2 6.41 ohm), gm is held by ibias,
        and NF is taken at ss from ``.noise`` at 85 C with the res corner.
      - row ``nf`` at ss
    * - R7
      - An ideal Rg at 48.2 ohm/sq ignores the kit's res corners, so k at ff and
        NF at ss were judged on the wrong damping and noise.
      - medium
-     - Rg and Rg2 are ``res_generic_po`` instances of 0.45 and 0.11 squares,
+     - Rg and Rg2 are ``res_generic_po`` instances of 0.44 and 0.13 squares,
        so they follow the res corner and temperature and make noise.
      - ``sparams`` and ``device`` at ff (f_k of the bare M1 reads 2.48 GHz
        there, while k of the amplifier stays above 2.9), row ``nf`` at ss
@@ -110,8 +111,9 @@ run or test that now covers it. Rows named in the last column are rows of
      - medium
      - The cells keep their estimated wire loads until the core is drawn, and
        the drawn core's extracted netlist must then be the one that the rf
-       benches simulate. The layout is not built yet.
-     - open item ``lna_core_layout`` in ``signoff/pending``
+       benches simulate. lna_core is drawn, and every bench of
+       ``signoff/lna.toml`` simulates its extraction.
+     - lvs and pex of ``signoff run signoff/lna_core.toml``
 
 A third case of the second reading held that a replica fixing vds of M1 at vgs
 of M1 would put f_k above 2.4 GHz, because eq. 6 asks for gm/gds near 4.5 at
@@ -167,12 +169,13 @@ found, each with its fix in the second cut and the run or row that covers it.
      - Rg counted the gate poly only. One 152 ohm poly contact per finger
        head adds 2.1 ohm over 72 fingers, in neither netlist.
      - medium
-     - The fingers were narrowed from 14.5 to 13 um for the same f_k margin.
-       Rg is the channel poly, 48.2*13/(3*0.15)/72 = 19.34 ohm, plus the
-       drawn gate path of two poly contacts a finger, the head poly, li,
-       vias and the g1 bus (2.16 ohm), 21.50 ohm in ``spice/lna_top.sp``;
-       Rg2 of M2, contacted at both ends, is 6.47 ohm. Layout, section
-       Gate resistance, counts each path.
+     - The fingers were narrowed from 14.5 to 13 um for the same f_k margin,
+       and later to 12.85 um (R31). Rg is the channel poly,
+       48.2*12.85/(3*0.15)/72 = 19.12 ohm, plus the drawn gate path of two
+       poly contacts a finger, the head poly, li, vias and the g1 bus
+       (2.16 ohm), 21.28 ohm in ``spice/lna_top.sp``. Rg2 of M2, contacted
+       at both ends, is 6.41 ohm. Layout, section Gate resistance, counts
+       each path.
      - row ``fk`` at tt; row ``nf`` at ss
    * - R14
      - With M1 and M2 finger by finger, the trim procedure and the detector
@@ -215,3 +218,142 @@ found, each with its fix in the second cut and the run or row that covers it.
        cells' own definitions. The patch was regenerated. The function bench
        prints its settling time, and the mux band is recorded.
      - row ``fk``; the fault check of ``signoff run``; section Crossings
+
+Review of the built design
+--------------------------
+
+The built design was reviewed after the first clean-clone CI run that ended in
+SIGNOFF PASS (R19 to R27), and the plan for the low-power and sleep modes
+with it (R28 to R32). The cases below are those of the margins, each with its
+fix and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - NF at ss passed by 0.08 dB at the picked code 9 and was 4.46 dB at code
+       8 and 4.51 dB at code 7, so a read gain 0.2 dB high makes the ss die
+       pick code 7 and miss 4.5 dB. The row ``nf`` judges the nominal pick
+       only.
+     - high
+     - The own row nf_code8 holds NF at code 8 at every corner, one code
+       below the nominal pick at ss, with the counted wiring (R20). The
+       levers are in the design failures, section Noise figure with the
+       counted wiring.
+     - rows ``nf_code8`` and ``nf``
+   * - R20
+     - The layout notes counted 0.37 ohm on the s path and 0.37 ohm on the d
+       path, which no netlist held, because the extraction is capacitance
+       only.
+     - high
+     - The s and d paths stand in ``spice/lna_top.sp`` as the kit's
+       first-metal resistors of the counted size (s 0.260 ohm after the s
+       riser was widened, d 0.373 ohm). x is bare shared diffusion and has
+       none. The trim constants were refitted on that netlist, and the
+       resistance cross-check was repeated on the present drawing (Layout,
+       section Resistance cross-check).
+     - rows ``nf``, ``nf_code8``, ``s21``, ``s21_trimmed``; the noise
+       bench's wiring share
+   * - R21
+     - vdet sat at half of vdd less a vgs and moved 0.502 V/V with the supply,
+       so 0.6 mV of supply change between the procedure's two reads was
+       0.2 dB of read gain.
+     - medium
+     - The follower bias vb comes from ibias through a replica of the
+       follower and a resistor in lna_detref (R30).
+     - row ``test_gain_supply_step``; vdet's supply sensitivity printed by
+       the detect bench
+   * - R22
+     - G_typ was S21 from sp and the detector constant was fitted in a 220 to
+       260 ns window, while the procedure reads 145 to 170 ns, so code 8 at
+       tt read 0.068 dB below G_typ and the row test_gain at tt was circular.
+     - medium
+     - G_typ and the detector constant are fitted from the procedure's own
+       reading at tt, in its own window, on the netlist that CI simulates,
+       with the runs named in ``lna/procedure.py``.
+     - row ``trim_read_error``
+   * - R23
+     - Supply power at tt and code 8 meets 15 mW, but the mismatch samples
+       spread about it, and the NF rows cannot afford less current.
+     - low
+     - The specification's row is typical. The datasheet states the spread
+       over 10 mismatch samples and its conflict with NF.
+     - power bench with 10 samples, datasheet
+   * - R24
+     - The model's S21 was held to the transistors only at codes its
+       three-port was fitted at, so model_s21 could not fail there.
+     - medium
+     - The model is also compared at codes 3 and 12, which its fit does not
+       use.
+     - row ``model_s21_interpolated``
+   * - R25
+     - The output was tuned near 2.14 GHz, with S22 of -8.5 dB in band at ss
+       and S21 tilting 0.4 dB across the band.
+     - low
+     - Ld 3.3 nH and Cout 20 by 20 um centre the output on 2.44 GHz. The
+       sparams bench prints the S21 tilt across the band.
+     - row ``s22``
+   * - R26
+     - After a frame of code 15 the supply current settled at 776 to 859 ns
+       in a 1 us run, so settling after a code change was not shown.
+     - low
+     - The function bench prints the settling after the frame's load edge.
+     - row ``settle_code_change``
+   * - R27
+     - A new user met a package imported from another checkout, no LVS or DRC
+       verdict from make, Magic's errors for a wrong PDK_ROOT, argparse usage
+       for an empty CORNER, and a silent ``make trim``.
+     - low
+     - The Makefile sets PYTHONPATH to the project, checks PDK_ROOT and
+       CORNER first with one line each, prints the DRC and LVS verdicts, and
+       ``make trim`` prints a line a code.
+     - ``tests/test_make.py``; README
+   * - R28
+     - In the planned sleep mode the start-up timer's resistor (rpor) stays
+       fed with p held at vss, about 9 uA at tt, and a frame with sleep and
+       test_en both high keeps the detector's bias on.
+     - high
+     - None yet, because the sleep mode is not built in this design. The plan
+       feeds rpor from the inverse of sleep, and lna_ctrl drives test_en low
+       while sleep is set.
+     - none yet; the sleep rows come with the modes
+   * - R29
+     - Reading vref through the mux after vdet in the tone-on state shares
+       atest's 5 pF onto vref's filter, and a settled read would take 93 to
+       144 ns more per code.
+     - medium
+     - The procedure keeps one read of vdet per tone state and its length,
+       and the supply sensitivity is removed at its source (R30).
+     - the procedure's time in the CI log
+   * - R30
+     - vdet and vref are read one after the other through one pin, so a supply
+       step between them is not cancelled, and a row that stepped the supply
+       between the tone states of a vdet less vref read could never fail.
+     - medium
+     - vb taken from ibias, so that vdet follows the supply only through the
+       output conductance of the devices (0.05 V/V or less). The row steps
+       the supply between the tone-off and tone-on reads of vdet.
+     - row ``test_gain_supply_step``
+   * - R31
+     - The NF levers were overstated, and the row nf fails the moment the
+       counted wiring lands alone.
+     - medium
+     - The wiring and its levers landed in one change, each lever's worth
+       recorded: the drawn s path (-0.033 dB), the bias overhead moved into
+       M1 (-0.043 dB) and half the f_k margin at tt (-0.044 dB).
+     - rows ``nf`` and ``nf_code8`` with the wiring; design failures,
+       section Noise figure with the counted wiring
+   * - R32
+     - The detector reads the voltage at rfout, so the mixer as the load moves
+       the trim.
+     - medium
+     - No fix in this IP. The mixer's plan must fit the detector constant and
+       G_typ with the mixer's extracted input as the load and the LO off, or
+       read the trim at its IF output, and derive its S11 bound from that.
+     - the mixer's own review, before its design

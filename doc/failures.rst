@@ -243,6 +243,49 @@ Noise of sp without flicker noise
   ``.noise`` runs a code with the ports closed by 0.01 ohm, and the model
   reads 0.009 dB above ``.noise`` at tt.
 
+Output match off centre
+  With the extracted core's drain capacitance, Ld of 3.8 nH and Cout of 20 by
+  20 um put the output null near 2.14 GHz, and the worst S22 from 2.40 to
+  2.48 GHz read -8.5 dB at ss. Scans of Ld from 3.2 to 3.8 nH and Cout from 18
+  to 20 um with the sparams deck at code 8 at every corner chose 3.3 nH and 20
+  by 20 um, which put the null at 2.44 GHz at tt. On the final core
+  (``signoff sim signoff/lna.toml sparams --corner C --samples 0``, codes 0, 8
+  and 15) the worst S22 in the band is -11.9 dB (ff, code 15) and the S21
+  tilt across the band lies between -0.03 and -0.24 dB. The own row s22 holds
+  the band at every corner.
+
+Noise figure with the counted wiring
+  The layout notes counted 0.37 ohm in the s path of M1 and 0.37 ohm in the d
+  path of M2, which the capacitance-only extraction leaves out. With both as
+  first-metal resistors in ``spice/lna_top.sp``, ``signoff sim
+  signoff/lna.toml noise --corner ss`` read NF at code 8 of 4.584 dB against
+  4.462 dB without them, above the 4.5 dB of nf_code8. The s path cost
+  0.12 dB and the d path 1.4 mdB. The s wiring also lowers the current of M1,
+  because the replica's source sits at vss while M1's rises by the wiring's
+  drop. Each attempt below was run with the same command at ss, and each kept
+  the wiring in the netlist.
+
+  1. The s path redrawn. The s riser widens below the g1 stacks and lands on
+     the s bus with a grid of via1, and fourth and fifth metal run over the
+     s bus. The count fell to 0.258 ohm and NF to 4.550 dB (-0.033 dB).
+     Second metal over every s strap was tried as well, but it put 8 fF from
+     d to s and 7 fF on g1 and was not kept. Ld and Cout were then recentred
+     on 2.44 GHz (section Output match off centre), which read 4.555 dB.
+  2. The bias overhead moved into M1. The vcas branch was halved (15 pmos
+     units in place of 29, xm2c at 4 fingers, xmk at 5, xrc at 1.95 um) and
+     the dac base raised from 42 to 45 units, so M1 runs about 4.5 % higher
+     at every code. NF read 4.542 dB at 43 units and 4.513 dB at 45 units
+     (-0.043 dB), and supply power at tt 14.82 mW against the 15 mW row.
+  3. Half the f_k margin at tt. The fingers of M1, M2 and the replica were
+     narrowed from 13 to 12.85 um, which cuts the channel poly of Rg from
+     19.34 to 19.12 ohm and the gate capacitance with it. f_k at tt rose
+     from 2.300 to 2.348 GHz (the margin to 2.4 GHz was 0.100 GHz) and NF
+     read 4.469 dB (-0.044 dB). Scratch runs with 12.8 um read 2.365 GHz and
+     4.459 dB, which spends more than half the margin.
+
+  With the count on the 12.85 um strips (s 0.260 ohm, d 0.373 ohm), NF at ss
+  reads 4.469 dB, 31 mdB inside nf_code8.
+
 Crossings
 ---------
 

@@ -28,7 +28,7 @@ Placement
 ---------
 
 M1 and M2 are drawn as stacked pairs, twelve groups of 6 pairs, each group in
-one diffusion 6.32 um wide and 13 um tall. Along the row every M1 finger
+one diffusion 6.32 um wide and 12.85 um tall. Along the row every M1 finger
 drains straight into the source of one M2 finger through a strip of bare
 diffusion, so one period of two pairs reads s, M1, x, M2, d, M2, x, M1, and
 the next period starts on the same s strip. The s and d strips are 0.29 um
@@ -36,9 +36,9 @@ wide and carry licons and li over the whole finger. The x strips are 0.415 um
 wide and carry no li over the channel, because Magic's rule lvtn.3b keeps a
 standard gate 0.415 um from an lvt gate across bare diffusion (KLayout's
 lvtn.3a and lvtn.4b together ask 0.36 um). The extraction writes 72 devices of
-13/0.15 um for each of M1 and M2, one per gate stripe, with 2.6975 um\ :sup:`2`
-(perimeter 13.415 um) on the x side of every finger and 1.885 um\ :sup:`2` on
-the s or d side, or 3.77 um\ :sup:`2` where the s strip at a group's end
+12.85/0.15 um for each of M1 and M2, one per gate stripe, with 2.666 um\ :sup:`2`
+(perimeter 13.265 um) on the x side of every finger and 1.863 um\ :sup:`2` on
+the s or d side, or 3.727 um\ :sup:`2` where the s strip at a group's end
 belongs to one finger.
 
 Substrate tap strips stand between the groups and at both ends of the row,
@@ -56,7 +56,7 @@ replica's vg, vcas and vss risers, xms2 and xmsw2, the inverters, and in an
 n-well of their own the pmos inverters, xpden and the dac switches. Substrate
 taps stand between the nmos devices. Every terminal rises in first metal to
 its own second-metal track in the channel above the row. xrc is a
-res_high_po of 2.85 um by 1.01 um with four contact slots at each end.
+res_high_po of 2.85 um by 1.95 um with four contact slots at each end.
 
 The pmos units of 4/1 um of the dac and of the bias (the ibias input, the
 vcas branch and the detector bias) form one array in one n-well.
@@ -69,7 +69,7 @@ vcas branch and the detector bias) form one array in one n-well.
      - Units
    * - dac base
      - vg
-     - 42
+     - 45
    * - dac bits 0 to 3
      - n0 to n3
      - 3, 6, 12, 24
@@ -78,13 +78,13 @@ vcas branch and the detector bias) form one array in one n-well.
      - 6
    * - vcas branch
      - vcas
-     - 29
+     - 15
    * - detector bias
      - nd0
      - 3
    * - dummies
      - vdd
-     - 5 in the array, plus the edges
+     - 16 in the array, plus the edges
 
 The array has five rows of 13 islands. An island holds two units that share
 their vdd source strip. Each slot is paired with the slot a half turn away
@@ -99,32 +99,46 @@ Straps and shields
 ------------------
 
 Every s and d strip of M1 and M2, and every strip of the replica, carries li
-and first metal over the whole finger: 38 licons at 0.34 um pitch, li 0.17 um
-wide, 36 mcons at 0.36 um pitch and a first-metal strap 0.26 um wide and
-12.89 um long. The extraction of ``signoff run`` holds capacitance only, so
-the strips are sized to make their resistance negligible without a bench
-seeing it.
+and first metal over the whole finger: 37 licons at 0.34 um pitch, li 0.17 um
+wide, 35 mcons at 0.36 um pitch and a first-metal strap 0.26 um wide and
+12.53 um long. The extraction of ``signoff run`` holds capacitance only, so
+the resistance of the s and d paths is counted here and carried by the top
+level.
 
 .. list-table::
    :header-rows: 1
 
    * - Part of one strip
      - Resistance (ohm)
-   * - 38 licons in parallel (185 ohm each)
-     - 4.87
-   * - 36 mcons in parallel (9.3 ohm each)
-     - 0.26
+   * - 37 licons in parallel (185 ohm each)
+     - 5.00
+   * - 35 mcons in parallel (9.3 ohm each)
+     - 0.27
    * - first-metal strap, current spread along it, fed from one end
-     - 2.07
-   * - s strip: 0.14 um riser past the gate pads to the s bus, 6 via1
-     - 4.05
+     - 2.01
+   * - s strip: riser 0.14 um wide for 1.8 um, between the g1 stacks
+     - 1.61
+   * - s strip: riser 1.0 um wide (0.6 um at a group's end) for 1.9 um, below the g1 bus
+     - 0.24 (0.30)
+   * - s strip: 18 via1 (12 at a group's end) on the s bus
+     - 0.25 (0.38)
    * - d strip: 0.26 um riser to the d bus, 6 via1
      - 1.47
 
 A strip carries the current of one finger at the ends of a group and of two
 fingers elsewhere. Weighted by the square of its share of the current, the 48
-s strips add 0.26 ohm in series with the source of M1 and the 36 d strips
-0.24 ohm in series with the drain of M2. Li alone (12.8 ohm/sq) would add
+s strips (9.37 ohm each, 9.55 ohm at a group's end) add 0.218 ohm in series
+with the source of M1 and the 36 d strips (8.74 ohm each) 0.243 ohm in series
+with the drain of M2. With the buses (section Buses), the s path is 0.260 ohm
+and the d path 0.373 ohm. Both stand in ``spice/lna_top.sp`` as first-metal
+resistors of the kit (rwire_s and rwire_d), so that every bench carries them
+with their temperature coefficient and their noise. x is bare shared diffusion
+between the gates and has no wiring in series.
+
+The s riser widens below the g1 stacks, as far as the drops of g2 beside it
+(or the tap strip at a group's end) allow, and lands on the s bus with a grid
+of via1. The narrow riser of the earlier drawing (0.14 um from the strap down
+to the bus, 4.05 ohm a strip with its 6 via1) gave an s path of 0.37 ohm. Li alone (12.8 ohm/sq) would add
 about 980 ohm along a strip.
 
 A strap of d beside a strap of s couples d to s, and any capacitance from d to
@@ -222,10 +236,10 @@ along it. A bus of end-to-end resistance R fed so adds R/12.
      - 3.11
      - 0.26
    * - s
-     - met2, 3 um, under met3, 2 um
-     - at the bottom, over the vss rail, reached by the s risers; the met3 keeps to the lower 2 um
-     - 1.35
-     - 0.11
+     - met2, 3 um, under met3, met4 and met5, 2 um each
+     - at the bottom, over the vss rail, reached by the s risers; the upper metals keep to the lower 2 um
+     - 0.50
+     - 0.042
    * - x
      - met2, 0.33 um
      - along the top edge of the diffusion, over the single contact at the top end of every x strip
@@ -261,7 +275,7 @@ counted by hand with the resistances of Magic's tech file (poly 48.2 ohm/sq,
 poly contact 152 ohm, li 12.8 ohm/sq, mcon 9.3 ohm, via1 4.5 ohm, via2
 3.41 ohm, met1 and met2 0.125 ohm/sq, met3 0.047 ohm/sq). The figures are
 those of the 72 fingers in parallel, and the poly of the channel itself
-(19.34 ohm for M1 over 72 fingers) is not included.
+(19.12 ohm for M1 over 72 fingers of 12.85 um) is not included.
 
 .. list-table::
    :header-rows: 1
@@ -316,15 +330,16 @@ mcon and two via1 a finger below. The trunk is 66 via2 (0.052 ohm), 11.9 um
 of third metal (0.127 ohm) and 3.7 um of second metal (0.105 ohm), each
 4.4 um wide.
 
-With every part counted, Rg of M1 is 19.34 + 2.16 = 21.50 ohm. The two gate
+With every part counted, Rg of M1 is 19.12 + 2.16 = 21.28 ohm. The two gate
 paths of M2 together make 1.63 ohm beside its channel poly.
 
 Extracted capacitance
 ---------------------
 
-Figures from ``make extract``, summing the capacitors of
-``build/extracted/lna_core.spice`` that touch each net. The whole wiring is
-1466 fF (``lna_core.wiring_fF`` of ``signoff run signoff/lna_core.toml``).
+Figures summing the capacitors of the extracted netlist that touch each net,
+from the netlist of ``signoff sim signoff/lna.toml noise --corner tt`` on the
+present drawing (the same extraction as ``make extract``). The whole wiring is
+1513 fF.
 
 .. list-table::
    :header-rows: 1
@@ -333,26 +348,26 @@ Figures from ``make extract``, summing the capacitors of
      - Wiring (fF)
      - Largest parts (fF)
    * - g1
-     - 71.0
-     - s 22.9, vss 21.3, g2 20.5, d 3.8, x 2.5
+     - 71.7
+     - s 24.7, vss 20.7, g2 20.2, d 3.6, x 2.5
    * - x
-     - 68.4
-     - s 19.6, g2 17.3, d 14.8, vss 14.0, g1 2.5
+     - 67.2
+     - s 18.7, g2 17.3, d 14.4, vss 14.1, g1 2.5
    * - g2
-     - 165.8
-     - d 47.7, vss 44.2, s 34.2, g1 20.5, x 17.3
+     - 175.4
+     - s 47.2, d 47.0, vss 41.8, g1 20.2, x 17.3
    * - d
-     - 215.6
-     - vss 118.6, g2 47.7, s 27.9, x 14.8, g1 3.8
+     - 212.3
+     - vss 117.4, g2 47.0, s 27.1, x 14.4, g1 3.6
    * - s
-     - 252.4
-     - vss 147.6, g2 34.2, d 27.9, g1 22.9, x 19.6
+     - 279.5
+     - vss 161.9, g2 47.2, d 27.1, g1 24.7, x 18.7
    * - vg
-     - 121.5
-     - vdd 25.2, ibias 24.7, n3 24.4, vcas 15.0, vss 7.7
+     - 121.3
+     - vdd 26.6, n3 24.4, ibias 23.7, vcas 14.6, vss 7.6
    * - vcas
-     - 112.2
-     - xc 27.9, vdd 26.0, ibias 21.3, vg 15.0, nd0 10.6
+     - 84.6
+     - vdd 19.6, ibias 16.9, vg 14.6, xc 14.4, nd0 8.5
 
 Most of the coupling from d to s is the sidewall capacitance between the li
 of the d and s strips, and most of d to vss is the shields beside the d
@@ -464,6 +479,35 @@ the bodies of M1, and tying either set of bodies to vss alone removes most of
 its loss. On a draft with taps every nine periods it cost 2.1 dB of S21. The
 figures of both networks are upper bounds, since the extraction joins each
 terminal at one point.
+
+The cross-check of the s and d paths was repeated on the present drawing
+(12.85 um fingers, the widened s risers and the s bus under four metals). A
+scratch copy of the project set ``parasitics = "rc"`` on lna_core in
+``signoff/lna_core.toml`` and ran ``signoff extract signoff/lna_core.toml``.
+A dc run of the extracted s resistors alone, with 1/72 of a unit current into
+each source terminal of M1 and the s port held at 0 V, reads a mean terminal
+voltage of 0.588 ohm per ampere, which weights the path as the hand count
+does. The same run on d, into the drain terminals of M2, reads 0.788 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Hand count (ohm)
+     - Extraction with resistance (ohm)
+   * - s, port to the sources of M1
+     - 0.260
+     - 0.588
+   * - d, port to the drains of M2
+     - 0.373
+     - 0.788
+
+The extraction joins every source and drain to its strip at one point, so it
+reads above the hand count, as in the first cross-check. ``spice/lna_top.sp``
+carries the hand count. With the extraction's figures in rwire_s and rwire_d
+in a scratch copy of the top level, ``.noise`` at ss (the deck of ``signoff
+sim signoff/lna.toml noise --corner ss``) reads NF of 4.575 dB against
+4.469 dB with the hand count.
 
 Verification
 ------------

@@ -22,6 +22,10 @@ MET2_LABEL = (69, 5)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 RPM = (86, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -209,7 +213,8 @@ def tap(canvas, x0, y0, x1, y1, kind, metal=True):
         canvas.cuts(LICON, CUT, LICON_PITCH, xc - CUT / 2, y0 + END_MARGIN, xc + CUT / 2, y1 - END_MARGIN)
         canvas.box(LI, xc - CUT / 2, y0 + 0.03, xc + CUT / 2, y1 - 0.03)
         if metal:
-            canvas.cuts(MCON, CUT, MCON_PITCH, xc - CUT / 2, y0 + 0.03, xc + CUT / 2, y1 - 0.03)
+            # mcons 0.06 um inside the metal's ends, because the narrow strip encloses them by less at the sides
+            canvas.cuts(MCON, CUT, MCON_PITCH, xc - CUT / 2, y0 + 0.06, xc + CUT / 2, y1 - 0.06)
             canvas.box(MET1, xc - STRIP_METAL / 2, y0, xc + STRIP_METAL / 2, y1)
     else:
         yc = (y0 + y1) / 2
@@ -221,7 +226,7 @@ def tap(canvas, x0, y0, x1, y1, kind, metal=True):
 
 
 RES_HEAD = 2.0 + 0.08
-XRC = (2.85, 1.01)
+XRC = (2.85, 1.95)
 
 
 def res_high_po(canvas, x, y, width, length):
@@ -357,6 +362,12 @@ RISE_TOP = 0.785
 RISE_ROWS = (0.28, 0.64)
 # g2 from the upper bus down the middle of the row over the replica, under the g1 bus in second metal
 TRUNK = 4.4
+# finger width of M1, M2 and their replica, the same as spice/lna_cascode.py's
+FINGER = 12.85
+# half-widths of the s riser below the g1 stacks, beside a d drop and beside a tap strip
+RISER_WIDE = 0.5
+RISER_END = 0.3
+RISER_DROP = 0.5
 
 
 def stack(canvas, column, side, edge):
@@ -378,13 +389,19 @@ def pair_group(canvas, x, y, width, buses):
     canvas.box(DIFF, x, y, right, top)
     canvas.box(NSDM, x - IMPLANT, y - IMPLANT, right + IMPLANT, top + IMPLANT)
 
-    # source strips down to s, drain strips up to d, both in li and first metal over the whole finger
+    # source strips down to s, drain strips up to d, both in li and first metal over the whole finger.
+    # the s riser is 0.14 um wide only between the g1 stacks and widens below them, as far as the
+    # drops of g2 or the tap strips beside the group allow
+    tie = snap(sum(buses["shield"]) / 2)
     for sx in at["s"]:
         strip_contacts(canvas, sx, y, top)
+        inner = [d for d in at["d"] if abs(d - sx) < 1.2]
+        left = RISER_WIDE if any(d < sx for d in inner) else RISER_END
+        right_side = RISER_WIDE if any(d > sx for d in inner) else RISER_END
         landing = (buses["s"][1] - 2.0, buses["s"][1])
-        canvas.box(MET1, sx - STRIP_METAL / 2, landing[0], sx + STRIP_METAL / 2, landing[1])
+        canvas.box(MET1, sx - left, landing[0], sx + right_side, buses["g1"][0] - RISER_DROP)
         canvas.box(MET1, sx - 0.07, buses["s"][1], sx + 0.07, y + 1)
-        canvas.via_column(sx, *landing)
+        canvas.cuts(VIA1, VIA, VIA_PITCH, sx - left + 0.085, landing[0] + 0.085, sx + right_side - 0.085, landing[1] - 0.085)
     for dx in at["d"]:
         strip_contacts(canvas, dx, y, top)
         canvas.box(MET1, dx - STRIP_METAL / 2, top - 1, dx + STRIP_METAL / 2, buses["d"][1])
@@ -392,7 +409,6 @@ def pair_group(canvas, x, y, width, buses):
 
     # shields between each d strap and its s neighbours, tied to the taps beside the group
     # by one second-metal track across the middle of the row
-    tie = snap(sum(buses["shield"]) / 2)
     for xx in at["x"]:
         dx = min(at["d"], key=lambda d: abs(d - xx))
         side = 1 if dx > xx else -1
@@ -533,7 +549,7 @@ def replica(canvas, centre, y, width):
 
 def core(canvas):
     """M1 and M2 as stacked pairs in groups between tap strips, the replica in the middle of the row."""
-    y, width = 6.8, 13.0
+    y, width = 6.8, FINGER
     top = y + width
     group_width = PERIODS * sum(size for _, size in PERIOD) + STRIP
     replica_half = sum(replica_widths()) / 2
@@ -575,7 +591,9 @@ def core(canvas):
     for net in ("s", "g1", "x", "d"):
         low, high = buses[net]
         layer, label = (MET3, MET3_LABEL) if net == "g1" else (MET2, MET2_LABEL)
-        canvas.box(layer, groups[0], low, groups[-1] + group_width, high)
+        # the s bus reaches past the row to enclose the landing vias of the end risers
+        reach = RISER_END if net == "s" else 0.0
+        canvas.box(layer, groups[0] - reach, low, groups[-1] + group_width + reach, high)
         canvas.label(label, net, middle, (low + high) / 2)
     for low, high in buses["g2"]:
         canvas.box(MET2, -2.3, low, right + 2.3, high)
@@ -583,8 +601,13 @@ def core(canvas):
         canvas.box(MET2, edge, buses["g2"][0][0], edge + 2.0, buses["g2"][1][1])
     canvas.label(MET2_LABEL, "g2", middle, sum(buses["g2"][1]) / 2)
 
-    # third metal over s (its lower part only), both g2 buses and d
+    # third metal over s (its lower part only), both g2 buses and d; fourth and fifth metal
+    # over the third on s as well, because M1's source is the one path whose ohms cost NF
     canvas.strap(groups[0], buses["s"][0], groups[-1] + group_width, buses["s"][0] + 2.0)
+    canvas.box(MET4, groups[0], buses["s"][0], groups[-1] + group_width, buses["s"][0] + 2.0)
+    canvas.cuts(VIA3, 0.2, 0.4, groups[0] + 0.1, buses["s"][0] + 0.1, groups[-1] + group_width - 0.1, buses["s"][0] + 1.9)
+    canvas.box(MET5, groups[0], buses["s"][0], groups[-1] + group_width, buses["s"][0] + 2.0)
+    canvas.cuts(VIA4, 0.8, 1.6, groups[0] + 0.6, buses["s"][0] + 0.6, groups[-1] + group_width - 0.6, buses["s"][0] + 1.4)
     canvas.strap(groups[0], buses["g2"][0][0], groups[-1] + group_width, y - 2.6)
     canvas.strap(-0.8, buses["g2"][1][0], right + 0.8, buses["g2"][1][1] - 0.15)
     canvas.strap(groups[0], buses["d"][0] + 0.05, groups[-1] + group_width, buses["d"][1])
@@ -608,10 +631,10 @@ def core(canvas):
 # row of small devices: name, kind, fingers, width, length, strip nets, gate net, lvt
 ROW = [
     ("tap", "p", 20.0),
-    ("xmk", "n", 10, 20.0, 0.5, ["vss", "xk"] * 5 + ["vss"], "xk", True),
+    ("xmk", "n", 5, 20.0, 0.5, ["vss", "xk"] * 3, "xk", True),
     ("tap", "p", 20.0),
     ("xrc",),
-    ("xm2c", "n", 8, 13.0, 0.15, ["xc", "vcas"] * 4 + ["xc"], "vcas", True),
+    ("xm2c", "n", 4, 13.0, 0.15, ["xc", "vcas"] * 2 + ["xc"], "vcas", True),
     ("tap", "p", 13.0),
     ("tap", "p", 4.0),
     ("xmnd", "n", 2, 4.0, 2.0, ["vss", "nd", "vss"], "nd", False),
@@ -704,7 +727,7 @@ def device_row(canvas, x, y, corridor, risers, starts):
     return channel
 
 
-ARRAY = [("n0", 3), ("n1", 6), ("n2", 12), ("n3", 24), ("vg", 42), ("ibias", 6), ("vcas", 29), ("nd0", 3)]
+ARRAY = [("n0", 3), ("n1", 6), ("n2", 12), ("n3", 24), ("vg", 45), ("ibias", 6), ("vcas", 15), ("nd0", 3)]
 ARRAY_ROWS = 5
 ARRAY_ISLANDS = 13
 ISLAND = 3 * STRIP + 2 * 1.0

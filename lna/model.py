@@ -381,11 +381,13 @@ PARTS = {
     "xstart": (("vg", "n2", "vdd", "vss"), ("n2",)),
     "cwn2": (("n2", "vss"), ()),
     "xrg": (("n2", "g1"), ("n2", "g1")),
-    "xls": (("s", "vss"), ()),
+    "rwire_s": (("s", "sl"), ("s", "sl")),
+    "xls": (("sl", "vss"), ()),
     "xrg2": (("vcas", "g2"), ()),
     "xcbyp": (("vcas", "vss"), ()),
-    "xld": (("vdd", "d"), ()),
-    "xcout": (("d", "rfout"), ("d", "rfout")),
+    "rwire_d": (("dl", "d"), ("d", "dl")),
+    "xld": (("vdd", "dl"), ()),
+    "xcout": (("dl", "rfout"), ("dl", "rfout")),
     "cwrfout": (("rfout", "vss"), ()),
     "xdet": (("rfout", "vb", "vdet", "vdd", "vss"), ("rfout",)),
 }
@@ -394,7 +396,7 @@ CAPACITORS = ("cwrfin", "cwn2", "cwrfout")
 
 # ngspice 45's sp slows about tenfold for every port past six, so the
 # measured parts are split over two decks of at most six ports
-PASSIVE_DECKS = {"input": ("xcin", "xrb", "xstart", "xrg"), "output": ("xcout", "xdet")}
+PASSIVE_DECKS = {"input": ("xcin", "xrb", "xstart", "xrg"), "output": ("xcout", "xdet"), "wiring": ("rwire_s", "rwire_d")}
 MEASURED = tuple(name for names in PASSIVE_DECKS.values() for name in names)
 
 
@@ -434,6 +436,9 @@ def amplifier(freq_hz, temp_c, core_y, core_cy, measured, inductors, capacitors)
     def coil(name):
         return inductor_impedance(*inductors[name], freq_hz)
 
+    # the source wiring joins ls in the source lead, whose thermal noise terminate() adds
+    source_wiring = -1 / complex(np.asarray(measured["rwire_s"][0])[1, 0])
+
     input_network = cascade(
         to_ground((), ("cwrfin",)),
         kit("xcin"),
@@ -441,5 +446,5 @@ def amplifier(freq_hz, temp_c, core_y, core_cy, measured, inductors, capacitors)
         to_ground(("xrb", "xstart"), ("cwn2",)),
         kit("xrg"),
     )
-    output_network = cascade(shunt(1 / coil("xld"), temp_c), kit("xcout"), to_ground(("xdet",), ("cwrfout",)))
-    return Amplifier(input_network, np.asarray(core_y), np.asarray(core_cy), coil("xls"), output_network, temp_c)
+    output_network = cascade(kit("rwire_d"), shunt(1 / coil("xld"), temp_c), kit("xcout"), to_ground(("xdet",), ("cwrfout",)))
+    return Amplifier(input_network, np.asarray(core_y), np.asarray(core_cy), source_wiring + coil("xls"), output_network, temp_c)

@@ -27,6 +27,7 @@ GROUPS = (
     ("ls", lambda source: source["path"].startswith("xlna.xls.")),
     ("ld", lambda source: source["path"].startswith("xlna.xld.")),
     ("rb", lambda source: source["path"].startswith("xlna.xrb.")),
+    ("wiring", lambda source: source["path"].startswith("xlna.rwire_")),
     ("rest", lambda source: True),
 )
 # the parts must add up to the whole within this share of it

@@ -2,12 +2,13 @@
 
 .subckt lna_dac ibias trim0 trim1 trim2 trim3 iout vdd vss
 
-* base current, 42 units (140 uA at 20 uA ibias), sets code 0 at 0.64 of
-* the code-8 current
-xpb iout ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=168 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8
+* base current, 45 units (150 uA at 20 uA ibias), sets code 0 at 0.65 of
+* the code-8 current. three units above the first 42 carry the bias overhead
+* that the halved vcas branch gave up into m1
+xpb iout ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=180 nf=45 ad=26.68 as=26.68 pd=197.34 ps=197.34
 
 * binary units, 3 units (10 uA) an lsb, so a step moves the replica
-* current by 4.7 percent of its code-8 value
+* current by 4.3 percent of its code-8 value
 xpu0 n0 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpu1 n1 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xpu2 n2 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06

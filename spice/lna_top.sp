@@ -10,7 +10,7 @@ r1 m b {6.2832*2.44e9*lval/q}
 
 * gate resistance of m1, shared with the device bench
 .subckt lna_gate_m1 a b
-xr a b sky130_fd_pr__res_generic_po w=10 l=4.44
+xr a b sky130_fd_pr__res_generic_po w=10 l=4.394
 .ends lna_gate_m1
 
 .subckt lna vdd vss rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest
@@ -21,16 +21,17 @@ xr a b sky130_fd_pr__res_generic_po w=10 l=4.44
 * noise, and the start-up switch keeps rb times cin out of the settling
 xcin rfin n1 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xlg n1 n2 lna_inductor lval=2.5n q=10
-xls s vss lna_inductor lval=0.3n q=10
+xls sl vss lna_inductor lval=0.3n q=10
 
 * gate resistance of m1 and m2 as drawn resistors, so they follow the res
-* corner and make noise. m1: 72 fingers of 13/0.15 um contacted at one end,
-* channel poly 48.2*13/(3*0.15)/72 = 19.34 ohm, plus the drawn gate path of
-* two poly contacts per finger, head poly, li, vias and the g1 bus (2.16 ohm),
-* 21.50 ohm in all. m2: contacted at both ends, 48.2*13/(12*0.15)/72 = 4.84
-* ohm plus its top and bottom paths (3.10 and 3.43 ohm) in parallel, 6.47 ohm
+* corner and make noise. m1: 72 fingers of 12.85/0.15 um contacted at one
+* end, channel poly 48.2*12.85/(3*0.15)/72 = 19.12 ohm, plus the drawn gate
+* path of two poly contacts per finger, head poly, li, vias and the g1 bus
+* (2.16 ohm), 21.28 ohm in all. m2: contacted at both ends,
+* 48.2*12.85/(12*0.15)/72 = 4.78 ohm plus its top and bottom paths (3.10 and
+* 3.43 ohm) in parallel, 6.41 ohm
 xrg n2 g1 lna_gate_m1
-xrg2 vcas g2 sky130_fd_pr__res_generic_po w=10 l=1.32
+xrg2 vcas g2 sky130_fd_pr__res_generic_po w=10 l=1.308
 
 * gate bias feed, 10 kohm is well above the 50 ohm input
 xrb vg n2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
@@ -38,9 +39,16 @@ xrb vg n2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 * cascode gate bypass, 5 pF
 xcbyp vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* output: ld tunes the drain and cout matches it down to 50 ohm
-xld vdd d lna_inductor lval=3.8n q=8
-xcout d rfout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* output: ld and cout centre the match on 2.44 ghz with the extracted core's
+* drain capacitance, which the older 3.8 nh left tuned near 2.14 ghz
+xld vdd dl lna_inductor lval=3.3n q=8
+xcout dl rfout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* drawn s and d paths of the core, as counted in the layout notes (s 0.260
+* and d 0.373 ohm at 30 c), as first metal so they follow temperature and
+* make noise
+rwire_s s sl sky130_fd_pr__res_generic_m1 w=10 l=20.78
+rwire_d dl d sky130_fd_pr__res_generic_m1 w=10 l=29.84
 
 * x, the cascode's middle node, is a port of the core only so that the
 * benches can read vds of m1 on the extracted core

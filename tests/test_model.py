@@ -255,7 +255,7 @@ def test_top_level_that_differs_fails(tmp_path):
     with pytest.raises(MeasurementError, match="xlg joins n1 g1"):
         model.parts(moved)
     missing = tmp_path / "missing.sp"
-    missing.write_text(text.replace("xcout d rfout", "* xcout d rfout"))
+    missing.write_text(text.replace("xcout dl rfout", "* xcout dl rfout"))
     with pytest.raises(MeasurementError, match="no instance xcout"):
         model.parts(missing)
     with pytest.raises(MeasurementError, match="no subcircuit"):

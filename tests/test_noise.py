@@ -60,7 +60,8 @@ def sample_plot(source=1e-9):
     m2 = "onoise.m.xlna.xcore.xcascode.xm2_0.msky130_fd_pr__nfet_01v8_lvt"
     follower = "onoise.m.xlna.xdet.xmfollow.msky130_fd_pr__nfet_01v8"
     rg = "onoise_r.xlna.xrg.xr.rsky130_fd_pr__res_generic_po"
-    parts = {f"{m1}.id": 0.5e-9, f"{m1}.rbps": 0.1e-9, f"{m2}.id": 0.2e-9, rg: 1e-9, "onoise_r.xlna.xlg.r1": 0.3e-9, f"{follower}.id": 0.1e-9}
+    wiring = "onoise_r.xlna.rwire_s"
+    parts = {f"{m1}.id": 0.5e-9, f"{m1}.rbps": 0.1e-9, f"{m2}.id": 0.2e-9, rg: 1e-9, "onoise_r.xlna.xlg.r1": 0.3e-9, f"{follower}.id": 0.1e-9, wiring: 0.2e-9}
     total = math.sqrt(source**2 + sum(value**2 for value in parts.values()))
     entries = {"frequency": 2.44e9, "inoise_spectrum": 1e-9, "onoise_spectrum": total, "onoise_rsource": source, "onoise_rsource_thermal": source}
     entries |= parts
@@ -69,6 +70,8 @@ def sample_plot(source=1e-9):
     entries[f"{m1}.rg"] = 0.0
     entries[f"{rg}_thermal"] = 1e-9
     entries[f"{rg}_1overf"] = 0.0
+    entries[f"{wiring}_thermal"] = 0.2e-9
+    entries[f"{wiring}_1overf"] = 0.0
     return entries
 
 
@@ -79,6 +82,7 @@ def test_shares_of_a_known_plot_at_290_k(tmp_path):
     assert found["m2"] == pytest.approx(0.04, rel=1e-6)
     assert found["rg"] == pytest.approx(1.0, rel=1e-6)
     assert found["lg"] == pytest.approx(0.09, rel=1e-6)
+    assert found["wiring"] == pytest.approx(0.04, rel=1e-6)
     # a device outside the core is not counted as m1
     assert found["rest"] == pytest.approx(0.01, rel=1e-6)
     assert found["m1_flicker"] == 0 and found["ls"] == 0

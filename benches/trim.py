@@ -52,26 +52,29 @@ def readings():
     if sorted(int(float(row[0])) for row in rows) != list(trim.CODES):
         raise MeasurementError(f"the procedure gave readings for codes {[row[0] for row in rows]}, not one for each of 0 to 15")
     rows.sort(key=lambda row: int(float(row[0])))
-    print(f"procedure_points = {sum(int(float(row[3])) for row in rows)}")
     vref = re.findall(r"(?m)^vref (\S+)$", log)
     if len(vref) != 1:
         raise MeasurementError("the procedure gave no vref reading")
     tone_off_nominal = float(rows[8][1])
-    print(f"detector_offset_mv = {(tone_off_nominal - float(vref[0])) * 1e3:.4f}")
-    table = []
+    figures = {
+        "procedure_points": f"{sum(int(float(row[3])) for row in rows)}",
+        "detector_offset_mv": f"{(tone_off_nominal - float(vref[0])) * 1e3:.4f}",
+    }
+    levels = []
     for code, tone_off, shift_uv, _ in rows:
-        table.append((int(float(code)), float(tone_off), float(tone_off) + float(shift_uv) * 1e-6))
-    (run_folder() / "readings.txt").write_text("".join(f"{c} {off:.6f} {on:.9f}\n" for c, off, on in table))
-    return trim.read_readings(run_folder() / "readings.txt")
+        levels.append((int(float(code)), float(tone_off), float(tone_off) + float(shift_uv) * 1e-6))
+    (run_folder() / "readings.txt").write_text("".join(f"{c} {off:.6f} {on:.9f}\n" for c, off, on in levels))
+    return trim.read_readings(run_folder() / "readings.txt"), figures
 
 
-def sparams(code):
+# the same sweep as the one that gave G_typ, so that S21 is read off it the same way
+def sparams(name, title, code, temp_c=None, vdd=None):
     body = """vtest_en test_en 0 0
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
-    control = "sp lin 240 0.1e9 12e9\nlet Rbase = 50\nwrs2p trimmed.s2p"
-    ngspice("sparams", deck("s-parameters with the picked code", body, control, code))
-    return stability.summary(*stability.read_touchstone(run_folder() / "trimmed.s2p"))
+    control = f"sp lin 240 0.1e9 12e9\nlet Rbase = 50\nwrs2p {name}.s2p"
+    ngspice(name, deck(title, body, control, code, temp_c=temp_c, vdd=vdd))
+    return stability.summary(*stability.read_touchstone(run_folder() / f"{name}.s2p"))
 
 
 def noise_figure(code):
@@ -81,22 +84,37 @@ def noise_figure(code):
 
 
 def main():
-    shifts = readings()
-    gains = [(code, detector.gain_db(shift, DETECTOR_CONSTANT, TONE_DBM, temp_c=PROCEDURE_TEMP_C)) for code, shift in sorted(shifts.items())]
+    shifts, procedure_figures = readings()
+    gains = {code: detector.gain_db(shift, DETECTOR_CONSTANT, TONE_DBM, temp_c=PROCEDURE_TEMP_C) for code, shift in sorted(shifts.items())}
     result = trim.pick(gains, G_TYP_DB)
-    for code, gain in gains:
-        print(f"read_gain_code{code}_db = {gain:.4f}")
-    print(f"step_max_db = {result.largest_step_db:.4f}")
+    for line in trim.table(shifts, gains, result.code):
+        print(line)
+    print(f"picked code {result.code}, read gain {result.gain_db:.4f} dB, {result.error_db:+.4f} dB from G_typ {G_TYP_DB} dB")
     for line in result.report():
         print(line)
 
-    figures = sparams(result.code)
-    nf_db = noise_figure(result.code)
+    for name, value in procedure_figures.items():
+        print(f"{name} = {value}")
+    for code, gain in gains.items():
+        print(f"read_gain_code{code}_db = {gain:.4f}")
+    print(f"step_max_db = {result.largest_step_db:.4f}")
+
+    # picked code at the corner, and at the procedure's temperature and supply on the corner's process
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        trimmed = pool.submit(sparams, "trimmed", "s-parameters with the picked code", result.code)
+        procedure = pool.submit(
+            sparams, "procedure_sp", "s-parameters with the picked code at 27 C and 1.8 V", result.code, PROCEDURE_TEMP_C, PROCEDURE_VDD
+        )
+        noise_run = pool.submit(noise_figure, result.code)
+        figures, procedure_sp, nf_db = trimmed.result(), procedure.result(), noise_run.result()
+
     print(f"code = {result.code}")
     print(f"s21_db = {figures['s21_db']:.4f}")
     print(f"s21_error_db = {figures['s21_db'] - G_TYP_DB:.4f}")
     print(f"s11_max_db = {figures['s11_max_db']:.4f}")
     print(f"nf_db = {nf_db:.4f}")
+    print(f"s21_procedure_db = {procedure_sp['s21_db']:.4f}")
+    print(f"read_error_db = {result.gain_db - procedure_sp['s21_db']:.4f}")
     return 0
 
 

@@ -44,7 +44,7 @@ def rows_of(config):
 def read_values(path):
     """Figures of a signoff run by row, as (where, value) pairs."""
     if not path.is_file():
-        raise MeasurementError(f"{path}: no such file, so the configuration has not been run")
+        raise MeasurementError(f"{path}: no such file, so the configuration has not been run (run make test first)")
     values = {}
     with path.open(newline="") as stream:
         reader = csv.DictReader(stream)

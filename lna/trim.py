@@ -99,6 +99,30 @@ def pick(readings, g_typ_db):
     )
 
 
+def table(shifts, gains, picked):
+    """Lines of the procedure's readings, one a code, under a header line.
+
+    shifts maps each code to its tone-on less tone-off shift in V, and gains
+    maps it to its read gain in dB. The picked code is marked.
+    """
+    if sorted(shifts) != sorted(gains):
+        raise MeasurementError(
+            f"shifts for codes {sorted(shifts)} but read gains for codes {sorted(gains)}"
+        )
+    picked = _check_code(picked, "picked code")
+    if picked not in shifts:
+        raise MeasurementError(f"the picked code {picked} has no reading")
+
+    lines = ["code  shift (mV)  read gain (dB)"]
+    for code in sorted(shifts):
+        code = _check_code(code, "table")
+        shift_mv = _check_gain(shifts[code], f"shift of code {code}") * 1e3
+        gain = _check_gain(gains[code], f"code {code}")
+        mark = "  picked" if code == picked else ""
+        lines.append(f"{code:4d}  {shift_mv:10.4f}  {gain:14.4f}{mark}")
+    return lines
+
+
 def read_readings(path):
     """Read lines of `code tone_off_v tone_on_v` and return the shift per code."""
     path = Path(path)

@@ -36,7 +36,7 @@ def test_read_values(tmp_path):
 
 
 def test_missing_values(tmp_path):
-    with pytest.raises(MeasurementError, match="no such file"):
+    with pytest.raises(MeasurementError, match=r"no such file.*\(run make test first\)"):
         read_values(tmp_path / "values.csv")
 
 

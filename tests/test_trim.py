@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from lna.errors import MeasurementError
-from lna.trim import pick, read_readings
+from lna.trim import pick, read_readings, table
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -301,3 +301,65 @@ def test_largest_step_counts_a_fall():
     gains = {code: 10.0 + 0.3 * code for code in range(16)}
     gains[15] = gains[14] - 0.6
     assert pick(gains, 12.0).largest_step_db == pytest.approx(0.6)
+
+
+# table of readings
+
+def test_table_values_and_units():
+    shifts = {code: 0.004 + code * 0.0002 for code in range(16)}
+    shifts[8] = 0.0072418
+    gains = {code: 13.0 + code * 0.1 for code in range(16)}
+    lines = table(shifts, gains, 8)
+    assert lines[0].split() == ["code", "shift", "(mV)", "read", "gain", "(dB)"]
+    assert len(lines) == 17
+    assert lines[9].split() == ["8", "7.2418", "13.8000", "picked"]
+    assert lines[1].split() == ["0", "4.0000", "13.0000"]
+
+
+def test_table_columns_fixed_width():
+    shifts = {code: 0.0001 * 10 ** (code % 4) for code in range(16)}
+    gains = {code: -5.0 + code * 2.5 for code in range(16)}
+    lines = table(shifts, gains, 3)
+    plain = [line.removesuffix("  picked") for line in lines[1:]]
+    assert len({len(line) for line in plain}) == 1
+    assert lines[4].endswith("  picked")
+    assert sum(line.endswith("picked") for line in lines) == 1
+
+
+def test_table_marks_the_picked_code_only():
+    shifts = {code: 0.005 for code in range(16)}
+    gains = {code: 14.0 for code in range(16)}
+    assert [line.split()[0] for line in table(shifts, gains, 9) if line.endswith("picked")] == ["9"]
+    assert [line.split()[0] for line in table(shifts, gains, 0) if line.endswith("picked")] == ["0"]
+
+
+def test_table_has_no_figure_lines():
+    shifts = {code: 0.005 for code in range(16)}
+    gains = {code: 14.0 for code in range(16)}
+    assert not any("=" in line for line in table(shifts, gains, 8))
+
+
+def test_table_codes_differ():
+    shifts = {code: 0.005 for code in range(16)}
+    gains = {code: 14.0 for code in range(15)}
+    with pytest.raises(MeasurementError, match="read gains for codes"):
+        table(shifts, gains, 8)
+
+
+def test_table_bad_values():
+    shifts = {code: 0.005 for code in range(16)}
+    gains = {code: 14.0 for code in range(16)}
+    gains[4] = math.nan
+    with pytest.raises(MeasurementError, match="code 4"):
+        table(shifts, gains, 8)
+    gains[4] = 14.0
+    shifts[5] = "garbled"
+    with pytest.raises(MeasurementError, match="shift of code 5"):
+        table(shifts, gains, 8)
+
+
+def test_table_picked_code_outside_range():
+    shifts = {code: 0.005 for code in range(16)}
+    gains = {code: 14.0 for code in range(16)}
+    with pytest.raises(MeasurementError, match="outside"):
+        table(shifts, gains, 16)

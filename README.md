@@ -219,6 +219,11 @@ constants are in `lna/procedure.py` with the runs that made them: the detect
 and sparams benches at tt with `--samples 0` on the extracted core. The code
 is then held over supply and temperature.
 
+The trim bench checks the reading against sp. At the picked code, the read
+gain less S21 from an sp run on the same process at 27 C and 1.8 V must lie
+within 0.5 dB at every corner (own row trim_read_error). At tt it is -0.068 dB
+at code 8, from the `make trim CORNER=tt` run timed under Use.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
@@ -227,22 +232,50 @@ Icarus Verilog, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, the
 sky130A PDK under `$PDK_ROOT` and Python 3.11. Only a last line of SIGNOFF
 PASS from `signoff run` is signed off.
 
-    make sparams        # S21, S11, k, |delta| and NF of the whole LNA at the typical corner
-    make test           # pytest, then signoff run on each configuration
+Every target runs from the project's root. The Makefile exports PYTHONPATH
+as the checkout, so the benches import this checkout's `lna` package whatever
+an editable install elsewhere points at. Before anything runs, a target that
+needs the PDK checks that `$PDK_ROOT/sky130A` exists, and a target that runs
+one corner checks that CORNER (tt unless given) is one of tt, ss, ss_cold and
+ff. Either check stops make with one line that names the wrong setting.
 
-Both install the Python package and its pinned dependencies and draw the
-layout first; signoff extracts the core for the benches. `make layout` draws
-the core alone, `make extract` checks it against the schematic and extracts
-it, `make sparams CORNER=ss` and `make trim CORNER=ff` run one bench at
-another corner, and `make tables` writes the device tables in `tables/`.
+| Command | Function | Time at tt |
+|---|---|---|
+| `make setup` | installs the package and its pinned dependencies (`pip install -e`) | 21 s |
+| `make layout` | draws lna_core into `build/layout/lna_core.gds` | 0.5 s |
+| `make drc` | KLayout and Magic DRC of lna_core, one line of verdict | 9 s |
+| `make extract` | extracts lna_core for the benches and prints the LVS verdict | 6 s |
+| `make sparams` | S21, S11, k and abs(delta) at codes 0, 8 and 15 and over 10 mismatch samples, then NF | 31 s |
+| `make detect` | test-pin gain against S21 at 27 C, nominal and 10 mismatch samples | 11 min 24 s |
+| `make trim` | the trim procedure, then S21, S11 and NF at the picked code | 9 min 1 s |
+| `make model` | the Python model of errors and noise against the transistors | 38 s |
+| `make ctrl` | lna_ctrl's testbench and reset test in Icarus, RTL and Yosys netlist | 1.5 s |
+| `make flow` | lna_ctrl placed and routed on sky130hd, timed at the slow and fast corners | 55 s |
+| `make test` | pytest, then `signoff run` on each configuration | see Results |
+| `make datasheet` | tables and plots of `doc/datasheet.rst` from the last signoff run | not timed |
+| `make tables` | the device tables in `tables/` | not timed |
 
-    make model CORNER=ss   # the Python model of errors and noise against the transistors at one corner
-    make ctrl              # lna_ctrl's testbench and reset test in Icarus
-    make flow              # lna_ctrl placed and routed on sky130hd, timed at the slow and fast corners
-    make datasheet         # tables and plots of doc/datasheet.rst from the last signoff run
+Each time was measured once, one target after another, with `time taskset
+-c 0,1 make TARGET CORNER=tt` in a checkout of this revision with the layout
+drawn and extracted, on two cores of the 8-core machine while other
+simulations shared it. `make setup` was measured with
+`PYTHON=venv/bin/python3` for a fresh virtual environment, so its time
+includes the download of every dependency. The benches that simulate draw the
+layout and install the package first if needed, and signoff extracts the core
+for them. `make sparams CORNER=ss` or `make trim CORNER=ff` runs one bench at
+another corner, and `make ctrl` and `make flow` always run at tt.
+
+`make drc` and `make extract` run signoff's checks of lna_core into
+`build/check`, so that the last sign-off run in `build/signoff` stays for the
+datasheet. Each prints one line a check, for example `lvs on lna_core: pass
+(178 devices and 17 ports match)`, and fails unless the check passed. `make
+trim` prints a line for each code (code, shift in mV, read gain in dB) with the
+picked code marked, then the picked code's read gain against G_typ and
+signoff's verdict on each trim row.
 
 `make datasheet` reads `build/signoff/lna` and `build/signoff/lna_core`, so it
-follows `make test`; `RUN="..."` names the run in the generated tables.
+follows `make test`, and without both runs it stops and asks for `make test`.
+`RUN="..."` names the run in the generated tables.
 
 ## Open items
 

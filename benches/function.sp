@@ -19,6 +19,7 @@ xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 
 .csparam emf_v={emf} f0_hz={f0} stop_s={stop} vdd_v={vdd}
 .save v(rfout) v(src) i(vdd) v(xlna.vcas) v(xlna.vg) v(xlna.d)
 .save v(trim0) v(trim1) v(trim2) v(trim3) v(test_en) v(test_sel0) v(test_sel1)
+.save v(sclk) v(sload)
 .tran 20p {stop} uic 0 20p
 
 .control
@@ -52,6 +53,15 @@ let code_read = (trim0_v gt half) + 2*(trim1_v gt half) + 4*(trim2_v gt half) + 
 let test_bits = (test_en_v gt half) + (test_sel0_v gt half) + (test_sel1_v gt half)
 print code_read test_bits
 
+* the frame's load edge, where sclk rises with sload high. it is measured so
+* that a frame without one voids the run, and kept in a variable because the
+* vector does not reach the linearized plot
+let clocking = v(sclk)*(v(sload) gt half)
+meas tran load_edge_s when clocking=$&half rise=1
+let load_edge_ns = load_edge_s*1e9
+set load_edge = "$&load_edge_s"
+print load_edge_ns
+
 * start-up settling, from vectors alone so that no failed measure can leave a
 * stale value. each wave is averaged over ten periods of the tone first, because
 * the supply current carries a 2.44 GHz ripple near half its dc value peak to peak
@@ -66,7 +76,8 @@ let tail = time ge (stop_s - 20e-9)
 let settled = mean(-i(vdd)*tail)/mean(tail)
 let running = avg(-i(vdd))*(vector(points) + 1)
 let smooth = (running[span, last] - running[0, first])/span
-let supply_settle_ns = vecmax(window_end*(abs(smooth - settled) gt 0.02*settled))*1e9
+let supply_out = abs(smooth - settled) gt 0.02*settled
+let supply_settle_ns = vecmax(window_end*supply_out)*1e9
 
 let settled = mean(v(xlna.vcas)*tail)/mean(tail)
 let running = avg(v(xlna.vcas))*(vector(points) + 1)
@@ -76,11 +87,20 @@ let vcas_settle_ns = vecmax(window_end*(abs(smooth - settled) gt 0.02*settled))*
 let settled = mean(v(xlna.vg)*tail)/mean(tail)
 let running = avg(v(xlna.vg))*(vector(points) + 1)
 let smooth = (running[span, last] - running[0, first])/span
-let vg_settle_ns = vecmax(window_end*(abs(smooth - settled) gt 0.02*settled))*1e9
+let vg_out = abs(smooth - settled) gt 0.02*settled
+let vg_settle_ns = vecmax(window_end*vg_out)*1e9
 
 let bias_settle_ns = (vcas_settle_ns + vg_settle_ns + abs(vcas_settle_ns - vg_settle_ns))/2
 let settle_ns = (supply_settle_ns + bias_settle_ns + abs(supply_settle_ns - bias_settle_ns))/2
 print supply_settle_ns vcas_settle_ns vg_settle_ns settle_ns
+
+* settling after the code change, of supply current and vg, which set the
+* gain. only excursions after the load edge count, so the figure is never negative
+let since_edge = (window_end - $load_edge)*(window_end ge $load_edge)
+let supply_code_ns = vecmax(since_edge*supply_out)*1e9
+let vg_code_ns = vecmax(since_edge*vg_out)*1e9
+let settle_code_ns = (supply_code_ns + vg_code_ns + abs(supply_code_ns - vg_code_ns))/2
+print supply_code_ns vg_code_ns settle_code_ns
 .endc
 
 .end

@@ -16,6 +16,9 @@ CODES = range(16)
 FIT_CODES = (0, 5, 8, 10, 15)
 NOMINAL_CODE = 8
 
+# codes the fit leaves out, where the model is held to the transistors
+CHECK_CODES = (3, 12)
+
 # 10 MHz steps with 2.44 GHz on the grid
 POINTS, START_HZ, STOP_HZ = 31, 2.29e9, 2.59e9
 SWEEP_V = 0.02
@@ -217,16 +220,32 @@ print tone_off tone_on > detector.txt"""
     return block_deck("model: detector shift for a tone at rfout", body, control, temp_c=PROCEDURE_TEMP_C, vdd=PROCEDURE_VDD)
 
 
-# the whole lna at code 8, the transistor figures the model is held to
-def transistor_s21_db():
-    body = """vtest_en test_en 0 0
+# the whole lna, the transistor figures the model is held to
+TWO_PORT = """vtest_en test_en 0 0
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
+
+
+def transistor_s21_db():
     control = f"sp lin 1 {model.F0_HZ:g} {model.F0_HZ:g}\nlet Rbase = 50\nwrs2p amplifier.s2p"
-    ngspice("amplifier_sp", deck("model: S21 of the whole lna at code 8", body, control))
+    ngspice("amplifier_sp", deck("model: S21 of the whole lna at code 8", TWO_PORT, control))
     freq, s = stability.read_touchstone(run_folder() / "amplifier.s2p")
     model.frequency_index(freq)
     return 20 * np.log10(np.abs(s[0, 1, 0]))
+
+
+def transistor_s21_codes_db():
+    """S21 of the whole lna at 2.44 GHz at each of CHECK_CODES, from one deck."""
+    control = ["let Rbase = 50"]
+    for code in CHECK_CODES:
+        control += [f"alterparam code = {code}", "reset", f"sp lin 1 {model.F0_HZ:g} {model.F0_HZ:g}", f"wrs2p amplifier_code{code}.s2p"]
+    ngspice("amplifier_codes_sp", deck(f"model: S21 of the whole lna at codes {' and '.join(map(str, CHECK_CODES))}", TWO_PORT, "\n".join(control)))
+    gains = {}
+    for code in CHECK_CODES:
+        freq, s = stability.read_touchstone(run_folder() / f"amplifier_code{code}.s2p")
+        model.frequency_index(freq)
+        gains[code] = 20 * np.log10(np.abs(s[0, 1, 0]))
+    return gains
 
 
 def transistor_nf_db(temp_c):
@@ -324,11 +343,23 @@ def model_figures():
 
 
 def main():
-    # the detector's transient is the longest run, so it runs beside the rest
+    # the detector's transient is the longest run, so it runs beside the rest,
+    # and the whole lna at the codes outside the fit follows it on the same worker
     with ThreadPoolExecutor(max_workers=1) as pool:
         reading = pool.submit(detector_error_db)
+        checked = pool.submit(transistor_s21_codes_db)
         figures, curves = model_figures()
         shift, figures["detector_error_db"] = reading.result()
+        transistor_db = checked.result()
+
+    errors = []
+    for code in CHECK_CODES:
+        error = curves["s21_code_db"][code] - transistor_db[code]
+        figures[f"s21_code{code}_db"] = curves["s21_code_db"][code]
+        figures[f"s21_transistor_code{code}_db"] = transistor_db[code]
+        figures[f"s21_code{code}_error_db"] = error
+        errors.append(error)
+    figures["s21_interpolated_error_db"] = model.worst_error(errors)
     figures["detector_shift_mv"] = shift * 1e3
 
     for name, value in figures.items():

@@ -154,8 +154,11 @@ tester holds rst_n low through the supply ramp and then sends one frame at
 20 MHz through 50 ohm, and the register drives the trim and test pins through
 bridges of 200 ps edges and CMOS buffers on vdd. The frame's load edge is at
 525 ns. A frame of code 8 with the test mode off leaves the amplifier as reset
-left it, and a frame of code 15 raises the gain read at 1 us by the step that
-the sparams bench gives.
+left it, and a frame of code 15 raises the gain read at 2 us by the step that
+the sparams bench gives. After a code change vg moves within a few
+nanoseconds, but the gate of M1 follows it through Rb and Cin, so the supply
+current takes several hundred nanoseconds to come within 2 % of its final
+value. The row settle_code_change bounds that time from the load edge.
 
 .. list-table::
    :header-rows: 1

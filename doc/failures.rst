@@ -724,6 +724,68 @@ low-supply crossing, 3.02 dB at the slow, cold, high-supply crossing and
    signoff sim -j 1 --samples 0 signoff/lna.toml sparams noise --corner ff --at temp=85 --at vdd=1.62
    signoff sim -j 1 --samples 0 signoff/cross.toml sparams noise --corner ss_rclow,ff_rchigh
 
+Settling after a code change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The function bench's case of code 15 ended at 1 us, and its supply current
+settled only at 776 to 859 ns, so the settling after a code change was not
+shown. The bench now prints it. The frame's load edge, where sclk rises
+through half the supply while sload is high, is taken by a measure, so that a
+frame without a load edge voids the run. Cut at 510 ns, before the edge, the
+run gave no value to any row of the bench (run 22). The supply current and vg
+are averaged over ten periods of the tone as for the start-up figures.
+supply_code_ns and vg_code_ns are the last time after the load edge at which
+each average lies more than 2 % from its mean over the last 20 ns of the run,
+less the time of the load edge, and settle_code_ns is the later of the two.
+Only excursions after the load edge count, so a frame that moves neither wave
+reads zero, where the start-up settling time less the load edge would read
+negative.
+
+The final value is the mean of the run's last 20 ns, so a run that ends
+before the wave has settled reads short, and a run to 1 us could not read
+more than 475 ns against the limit of 500 ns. The supply current creeps up
+long after the edge, and the figure grows with the length of the run up to
+about 2 us. At tt a run to 1.1 us read 325.6 ns (run 18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_code_ns, run to 1.5 us (19)
+     - run to 2 us (20)
+     - run to 3 us (21)
+   * - tt
+     - 355.1
+     - 357.5
+     - not run
+   * - ss
+     - 445.2
+     - 455.9
+     - 455.9
+   * - ss_cold
+     - 425.5
+     - 432.9
+     - not run
+   * - ff
+     - 268.9
+     - 269.0
+     - not run
+
+.. code-block:: sh
+
+   # runs 18 to 22, each corner and length a separate run with its own --out
+   signoff sim -j 1 signoff/lna.toml function --corner tt --at code=15 --at stop=1.1e-6
+   signoff sim -j 1 signoff/lna.toml function --corner tt --at code=15 --at stop=1.5e-6
+   signoff sim -j 1 signoff/lna.toml function --corner tt --at code=15 --at stop=2e-6
+   signoff sim -j 1 signoff/lna.toml function --corner ss --at code=15 --at stop=3e-6
+   signoff sim -j 1 signoff/lna.toml function --corner tt --at code=15 --at stop=5.1e-7
+
+The ss, ss_cold and ff runs of 19 and 20 are the same commands with their
+corner. The case of code 15 now runs to 2 us, for function_follow and
+function_follow_code too, at about 5.5 minutes a corner. vg comes within 2 %
+in 1.5 to 2.4 ns at every corner, and the supply current follows the gate of
+M1, which settles to vg through Rb and Cin. ss has the least margin, 44 ns.
+
 Test mux on-resistance
 ~~~~~~~~~~~~~~~~~~~~~~
 

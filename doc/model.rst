@@ -6,8 +6,9 @@ gain at every trim code and the third-order intercept from the small-signal
 data of its blocks. The model bench ``benches/model.py`` runs those blocks at
 one corner on the netlists that signoff gives every bench (lna_core extracted
 from its layout, the other cells as schematics), adds the error of the
-detector law, and runs the whole lna at code 8 by ``sp`` and ``.noise``, so
-that each model figure is printed beside the transistor figure it is held to.
+detector law, and runs the whole lna by ``sp`` at codes 3, 8 and 12 and by
+``.noise`` at code 8, so that each model figure is printed beside the
+transistor figure it is held to.
 
 Network
 -------
@@ -186,6 +187,16 @@ either way. A scratch run at tt with ``sp`` at all 16 codes put the
 interpolated S21 within 0.0004 dB of the direct one. The model's steps follow
 the currents of the dac as drawn, so a slip in the dac's layout reaches them.
 
+At code 8 the polynomial passes through a fitted three-port, so model_s21
+cannot see an error of the interpolation. The bench therefore also runs the
+whole lna by ``sp`` at codes 3 and 12, which lie between the fit codes, in one
+deck (``amplifier_codes_sp.sp``). For each of them it prints the model's S21
+(``s21_code3_db``), the transistors' (``s21_transistor_code3_db``) and their
+difference (``s21_code3_error_db``), and ``s21_interpolated_error_db`` is the
+difference of larger magnitude, with its sign. At tt S21 at codes 3 and 12
+lies 0.99 dB below and 0.57 dB above S21 at code 8, so a model that held the
+core at one code would fail the check.
+
 Third-order intercept
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -299,6 +310,39 @@ At tt the model's S21 runs from 12.33 dB at code 0 to 15.06 dB at code 15 and
 its NF from 3.96 to 3.32 dB. Over 2.29 to 2.59 GHz at code 8, S21 falls from
 14.71 to 13.37 dB and NF rises from 3.41 to 3.63 dB.
 
+The check at codes 3 and 12 came after runs 1 to 4. Runs 5 (tt), 6 (ss),
+7 (ss_cold) and 8 (ff) are the same command with ``-j 1`` on the bench that
+holds it, and their other figures match the table above to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (5)
+     - ss (6)
+     - ss_cold (7)
+     - ff (8)
+   * - S21 at code 3, model (dB)
+     - 13.164
+     - 13.016
+     - 13.023
+     - 13.765
+   * - S21 at code 12, model (dB)
+     - 14.718
+     - 14.599
+     - 14.768
+     - 15.053
+   * - S21 at code 3, model less transistors (dB)
+     - +0.0002
+     - 0.0000
+     - -0.0002
+     - +0.0006
+   * - S21 at code 12, model less transistors (dB)
+     - +0.0002
+     - +0.0003
+     - +0.0002
+     - +0.0006
+
 The curves are written to ``model.json`` in the run folder:
 
 .. list-table::
@@ -336,6 +380,9 @@ The rows of the model in ``signoff/lna.toml``:
    * - model_trim_step
      - ``model.step_max_db``
      - at most 0.5 dB
+   * - model_s21_interpolated
+     - ``model.s21_interpolated_error_db``
+     - within 0.5 dB
    * - iip3 (stretch)
      - ``model.iip3_dbm``
      - at least -10 dBm

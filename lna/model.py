@@ -255,6 +255,14 @@ def largest_step(gains):
     return float(np.max(np.abs(np.diff(gains))))
 
 
+def worst_error(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("the worst error needs one or more finite errors")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 def at_current(currents, values, current):
     """Values (any shape, one per current) interpolated to current by the polynomial through every point."""
     currents = np.asarray(currents, dtype=float)

@@ -132,12 +132,21 @@ def _db(values):
         return 20 * np.log10(np.abs(values))
 
 
-def summary(freq, s, band=(0.1e9, 12e9), f0=2.44e9, s11_band=(2.40e9, 2.48e9)):
-    """Return k_min, delta_max, s21_db and s11_max_db as a dict.
+def _worst_in_band(freq, values_db, band):
+    """Largest value over the points inside band and its edges, which are interpolated."""
+    low, high = band
+    inside = (freq > low) & (freq < high)
+    edges = np.interp([low, high], freq, values_db)
+    return float(np.max(np.concatenate([values_db[inside], edges])))
+
+
+def summary(freq, s, band=(0.1e9, 12e9), f0=2.44e9, match_band=(2.40e9, 2.48e9)):
+    """Return k_min, delta_max, s21_db, s11_max_db, s22_max_db and s21_tilt_db as a dict.
 
     k and |delta| are taken at the points inside band. S21 is interpolated in
-    dB at f0. The worst S11 is taken over the points inside s11_band and the
-    band edges, which are interpolated in dB.
+    dB at f0. The worst S11 and S22 are taken over the points inside
+    match_band and the band edges, which are interpolated in dB. The tilt is
+    S21 at the upper edge of match_band less S21 at its lower edge.
     """
     freq = np.asarray(freq, dtype=float)
     s = _as_two_port(s)
@@ -152,7 +161,7 @@ def summary(freq, s, band=(0.1e9, 12e9), f0=2.44e9, s11_band=(2.40e9, 2.48e9)):
 
     _require_span(freq, *band, "the stability band")
     _require_span(freq, f0, f0, "the gain frequency")
-    _require_span(freq, *s11_band, "the S11 band")
+    _require_span(freq, *match_band, "the match band")
 
     low, high = band
     inside = (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
@@ -160,26 +169,23 @@ def summary(freq, s, band=(0.1e9, 12e9), f0=2.44e9, s11_band=(2.40e9, 2.48e9)):
     if np.any(np.isnan(k)):
         raise MeasurementError(f"k is undefined at {freq[inside][np.isnan(k)][0]:.7g} Hz")
 
-    s21_db = float(np.interp(f0, freq, _db(s[:, 1, 0])))
-
-    s11_db = _db(s[:, 0, 0])
-    low, high = s11_band
-    inside_s11 = (freq > low) & (freq < high)
-    edges = np.interp([low, high], freq, s11_db)
-    s11_max_db = float(np.max(np.concatenate([s11_db[inside_s11], edges])))
+    s21_db = _db(s[:, 1, 0])
+    band_low_db, band_high_db = np.interp(match_band, freq, s21_db)
 
     return {
         "k_min": float(np.min(k)),
         "delta_max": float(np.max(delta(s[inside]))),
-        "s21_db": s21_db,
-        "s11_max_db": s11_max_db,
+        "s21_db": float(np.interp(f0, freq, s21_db)),
+        "s11_max_db": _worst_in_band(freq, _db(s[:, 0, 0]), match_band),
+        "s22_max_db": _worst_in_band(freq, _db(s[:, 1, 1]), match_band),
+        "s21_tilt_db": float(band_high_db - band_low_db),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m lna.stability",
-        description="Stability factor, |delta|, S21 and S11 of a two-port Touchstone file.",
+        description="Stability factor, |delta|, S21, its tilt, S11 and S22 of a two-port Touchstone file.",
     )
     parser.add_argument("file", help="two-port Touchstone file (.s2p)")
     args = parser.parse_args(argv)

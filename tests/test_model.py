@@ -155,6 +155,17 @@ def test_largest_step_either_way():
         model.largest_step([14.0, float("nan")])
 
 
+def test_worst_error_keeps_its_sign():
+    assert model.worst_error([0.12, -0.31]) == pytest.approx(-0.31)
+    assert model.worst_error([-0.31, 0.12]) == pytest.approx(-0.31)
+    assert model.worst_error([0.27, -0.04]) == pytest.approx(0.27)
+    assert model.worst_error([-0.04, 0.27]) == pytest.approx(0.27)
+    with pytest.raises(MeasurementError):
+        model.worst_error([])
+    with pytest.raises(MeasurementError):
+        model.worst_error([0.1, float("nan")])
+
+
 def test_interpolation_in_current():
     currents = [5e-3, 6.5e-3, 8e-3, 11e-3]
     values = [np.array([[2 + 3 * i + 50 * i * i, 1j * i]]) for i in currents]

@@ -68,6 +68,8 @@ def test_pad_summary():
     assert figures["delta_max"] == pytest.approx(PAD_DELTA, rel=1e-12)
     assert figures["s21_db"] == pytest.approx(PAD_S21_DB, abs=1e-5)
     assert figures["s11_max_db"] == pytest.approx(PAD_S11_DB, abs=1e-5)
+    assert figures["s22_max_db"] == pytest.approx(PAD_S11_DB, abs=1e-5)
+    assert figures["s21_tilt_db"] == pytest.approx(0.0, abs=1e-9)
 
 
 # mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D the complex determinant:
@@ -115,6 +117,8 @@ def test_swapped_ports_keep_k_and_delta():
     # |S22| = 0.4 becomes the input
     assert forward["s11_max_db"] == pytest.approx(-4.4370, abs=1e-4)
     assert reverse["s11_max_db"] == pytest.approx(-7.9588, abs=1e-4)
+    assert forward["s22_max_db"] == pytest.approx(-7.9588, abs=1e-4)
+    assert reverse["s22_max_db"] == pytest.approx(-4.4370, abs=1e-4)
 
 
 # least k over the band
@@ -138,12 +142,12 @@ def test_k_min_ignores_points_outside_band():
 
 # interpolation
 
-def magnitudes(s11_db, s21_db):
+def magnitudes(s11_db, s21_db, s22_db=None):
     s = np.zeros((len(s11_db), 2, 2), dtype=complex)
     s[:, 0, 0] = 10 ** (np.asarray(s11_db) / 20)
     s[:, 1, 0] = 10 ** (np.asarray(s21_db) / 20)
     s[:, 0, 1] = 0.01
-    s[:, 1, 1] = 0.1
+    s[:, 1, 1] = 0.1 if s22_db is None else 10 ** (np.asarray(s22_db) / 20)
     return s
 
 
@@ -167,7 +171,41 @@ def test_s11_worst_at_inside_point():
     assert summary(BAND_FREQ, s)["s11_max_db"] == pytest.approx(-14.0, abs=1e-9)
 
 
+def test_s22_worst_at_interpolated_edge():
+    s = magnitudes([-30] * 6, [10] * 6, [-20, -20, -15, -14, 0, 0])
+    figures = summary(BAND_FREQ, s)
+    assert figures["s22_max_db"] == pytest.approx(-13.481481, abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(-30.0, abs=1e-9)
+
+
+def test_s22_worst_at_inside_point():
+    s = magnitudes([-12] * 6, [10] * 6, [-20, -20, -15, -14, -30, -30])
+    figures = summary(BAND_FREQ, s)
+    assert figures["s22_max_db"] == pytest.approx(-14.0, abs=1e-9)
+    assert figures["s11_max_db"] == pytest.approx(-12.0, abs=1e-9)
+
+
+# S21 falling by 25 dB/GHz through the band, and the same rising, so the
+# interpolated edges at 2.40 and 2.48 GHz give exactly -2 and +2 dB
+@pytest.mark.parametrize("slope", [-25.0, 25.0])
+def test_s21_tilt_keeps_its_sign(slope):
+    s21_db = 14 + slope * (BAND_FREQ - 2.44e9) / 1e9
+    s = magnitudes([-20] * 6, s21_db)
+    figures = summary(BAND_FREQ, s)
+    assert figures["s21_tilt_db"] == pytest.approx(slope * 0.08, abs=1e-9)
+    assert figures["s21_db"] == pytest.approx(14.0, abs=1e-9)
+
+
 # band coverage
+
+@pytest.mark.parametrize("freq, band", [
+    (np.array([2.42e9, 2.46e9, 3.0e9, 12e9]), (2.42e9, 12e9)),
+    (np.array([0.1e9, 2.0e9, 2.42e9, 2.46e9]), (0.1e9, 2.46e9)),
+])
+def test_sweep_that_misses_the_match_band(freq, band):
+    with pytest.raises(MeasurementError, match="match band"):
+        summary(freq, flat(PAD, freq), band=band)
+
 
 def test_narrow_file_does_not_cover_band():
     freq, s = read_touchstone(CASES / "pi_pad_narrow.s2p")
@@ -281,10 +319,11 @@ def test_cli_figures():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == [
-        "k_min", "delta_max", "s21_db", "s11_max_db",
+        "k_min", "delta_max", "s21_db", "s11_max_db", "s22_max_db", "s21_tilt_db",
     ]
     values = [float(line.split(" = ")[1]) for line in lines]
-    assert values == pytest.approx([PAD_K, PAD_DELTA, PAD_S21_DB, PAD_S11_DB], rel=1e-5)
+    assert values[:5] == pytest.approx([PAD_K, PAD_DELTA, PAD_S21_DB, PAD_S11_DB, PAD_S11_DB], rel=1e-5)
+    assert values[5] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("name", ["pi_pad_narrow.s2p", "pi_pad_garbled.s2p", "absent.s2p"])

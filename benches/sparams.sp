@@ -25,6 +25,11 @@ vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 sp lin 240 0.1e9 12e9
 let Rbase = 50
 wrs2p lna.s2p
+
+* 5 mhz steps over the band for s11, s22 and the tilt
+sp lin 17 2.40e9 2.48e9
+let Rbase = 50
+wrs2p band.s2p
 .endc
 
 .end

@@ -72,9 +72,10 @@ def sparams(name, title, code, temp_c=None, vdd=None):
     body = """vtest_en test_en 0 0
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
-    control = f"sp lin 240 0.1e9 12e9\nlet Rbase = 50\nwrs2p {name}.s2p"
+    control = f"sp lin 240 0.1e9 12e9\nlet Rbase = 50\nwrs2p {name}.s2p\nsp lin 17 2.40e9 2.48e9\nlet Rbase = 50\nwrs2p {name}_band.s2p"
     ngspice(name, deck(title, body, control, code, temp_c=temp_c, vdd=vdd))
-    return stability.summary(*stability.read_touchstone(run_folder() / f"{name}.s2p"))
+    in_band = stability.read_touchstone(run_folder() / f"{name}_band.s2p")
+    return stability.summary(*stability.read_touchstone(run_folder() / f"{name}.s2p"), in_band=in_band)
 
 
 def noise_figure(code):

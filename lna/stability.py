@@ -140,14 +140,7 @@ def _worst_in_band(freq, values_db, band):
     return float(np.max(np.concatenate([values_db[inside], edges])))
 
 
-def summary(freq, s, band=(0.1e9, 12e9), f0=2.44e9, match_band=(2.40e9, 2.48e9)):
-    """Return k_min, delta_max, s21_db, s11_max_db, s22_max_db and s21_tilt_db as a dict.
-
-    k and |delta| are taken at the points inside band. S21 is interpolated in
-    dB at f0. The worst S11 and S22 are taken over the points inside
-    match_band and the band edges, which are interpolated in dB. The tilt is
-    S21 at the upper edge of match_band less S21 at its lower edge.
-    """
+def _checked(freq, s):
     freq = np.asarray(freq, dtype=float)
     s = _as_two_port(s)
     if freq.ndim != 1 or freq.size != s.shape[0]:
@@ -158,10 +151,26 @@ def summary(freq, s, band=(0.1e9, 12e9), f0=2.44e9, match_band=(2.40e9, 2.48e9))
         raise MeasurementError("NaN or infinite value in the data")
     if np.any(np.diff(freq) <= 0):
         raise MeasurementError("frequencies do not rise strictly")
+    return freq, s
 
+
+def summary(freq, s, band=(0.1e9, 12e9), f0=2.44e9, match_band=(2.40e9, 2.48e9), in_band=None):
+    """Return k_min, delta_max, s21_db, s11_max_db, s22_max_db and s21_tilt_db as a dict.
+
+    k and |delta| are taken at the points inside band. S21 is interpolated in
+    dB at f0. The worst S11 and S22 are taken over the points inside
+    match_band and the band edges, which are interpolated in dB. The tilt is
+    S21 at the upper edge of match_band less S21 at its lower edge. in_band,
+    a finer sweep (freq, s) over match_band, gives the last three in place of
+    the main sweep.
+    """
+    freq, s = _checked(freq, s)
     _require_span(freq, *band, "the stability band")
     _require_span(freq, f0, f0, "the gain frequency")
     _require_span(freq, *match_band, "the match band")
+    match_freq, match_s = (freq, s) if in_band is None else _checked(*in_band)
+    if in_band is not None:
+        _require_span(match_freq, *match_band, "the match band")
 
     low, high = band
     inside = (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
@@ -169,15 +178,14 @@ def summary(freq, s, band=(0.1e9, 12e9), f0=2.44e9, match_band=(2.40e9, 2.48e9))
     if np.any(np.isnan(k)):
         raise MeasurementError(f"k is undefined at {freq[inside][np.isnan(k)][0]:.7g} Hz")
 
-    s21_db = _db(s[:, 1, 0])
-    band_low_db, band_high_db = np.interp(match_band, freq, s21_db)
+    band_low_db, band_high_db = np.interp(match_band, match_freq, _db(match_s[:, 1, 0]))
 
     return {
         "k_min": float(np.min(k)),
         "delta_max": float(np.max(delta(s[inside]))),
-        "s21_db": float(np.interp(f0, freq, s21_db)),
-        "s11_max_db": _worst_in_band(freq, _db(s[:, 0, 0]), match_band),
-        "s22_max_db": _worst_in_band(freq, _db(s[:, 1, 1]), match_band),
+        "s21_db": float(np.interp(f0, freq, _db(s[:, 1, 0]))),
+        "s11_max_db": _worst_in_band(match_freq, _db(match_s[:, 0, 0]), match_band),
+        "s22_max_db": _worst_in_band(match_freq, _db(match_s[:, 1, 1]), match_band),
         "s21_tilt_db": float(band_high_db - band_low_db),
     }
 
@@ -188,9 +196,14 @@ def main(argv=None):
         description="Stability factor, |delta|, S21, its tilt, S11 and S22 of a two-port Touchstone file.",
     )
     parser.add_argument("file", help="two-port Touchstone file (.s2p)")
+    parser.add_argument("--band", help="finer sweep over 2.40 to 2.48 GHz for S11, S22 and the tilt (.s2p)")
     args = parser.parse_args(argv)
 
-    return print_figures(lambda: summary(*read_touchstone(args.file)))
+    def figures():
+        in_band = read_touchstone(args.band) if args.band else None
+        return summary(*read_touchstone(args.file), in_band=in_band)
+
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -333,3 +333,46 @@ def test_cli_error(name):
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
     assert result.stderr.startswith("error: ")
+
+
+# finer sweep over the match band
+
+def band_sweep(s11_db, s22_db, s21_db):
+    freq = np.linspace(2.40e9, 2.48e9, 5)
+    return freq, magnitudes(s11_db, s21_db, s22_db)
+
+
+def test_band_sweep_gives_match_and_tilt():
+    coarse = magnitudes([-30] * 6, [10] * 6, [-30] * 6)
+    # a peak of S22 at 2.46 GHz that the coarse points cannot see, and S21 rising 1 dB
+    in_band = band_sweep([-20, -21, -22, -21, -20.5], [-25, -20, -18, -11, -19], [13.5, 13.75, 14.0, 14.25, 14.5])
+    figures = summary(BAND_FREQ, coarse, in_band=in_band)
+    assert figures["s22_max_db"] == pytest.approx(-11.0, abs=1e-9)
+    assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-9)
+    assert figures["s21_tilt_db"] == pytest.approx(1.0, abs=1e-9)
+    # S21 at 2.44 GHz, k and delta still come from the main sweep
+    assert figures["s21_db"] == pytest.approx(10.0, abs=1e-9)
+
+
+def test_band_sweep_falling_tilt():
+    coarse = magnitudes([-30] * 6, [10] * 6, [-30] * 6)
+    in_band = band_sweep([-20] * 5, [-20] * 5, [14.5, 14.25, 14.0, 13.75, 13.5])
+    assert summary(BAND_FREQ, coarse, in_band=in_band)["s21_tilt_db"] == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_band_sweep_that_misses_the_band():
+    coarse = magnitudes([-30] * 6, [10] * 6, [-30] * 6)
+    freq = np.linspace(2.41e9, 2.48e9, 5)
+    with pytest.raises(MeasurementError, match="match band"):
+        summary(BAND_FREQ, coarse, in_band=(freq, magnitudes([-20] * 5, [14] * 5, [-20] * 5)))
+    with pytest.raises(MeasurementError, match="NaN"):
+        summary(BAND_FREQ, coarse, in_band=band_sweep([-20] * 5, [float("nan")] * 5, [14] * 5))
+
+
+def test_cli_band_file(tmp_path):
+    result = run(CASES / "pi_pad.s2p", "--band", CASES / "pi_pad.s2p")
+    assert result.returncode == 0, result.stderr
+    assert len(result.stdout.splitlines()) == 6
+    missing = run(CASES / "pi_pad.s2p", "--band", tmp_path / "absent.s2p")
+    assert missing.returncode != 0
+    assert missing.stderr.startswith("error: ")

@@ -2,10 +2,12 @@
 
 .include ../spice/lna.sp
 .include ibias.sp
-.param code=8 pin_dbm=-30 f0=2.44e9
+.param code=8 pin_dbm=-30 f0=2.44e9 vdd_step=0
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
+.csparam vdd_low={vdd} vdd_high={vdd+0.01}
 
-vdd vdd 0 {vdd}
+* supply stepped by vdd_step between the tone-off and tone-on reads
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 30n {vdd} 40n {vdd+vdd_step})
 xibias ibias ibias_source
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -25,15 +27,22 @@ rload rfout 0 50
 xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
 
 .options method=trap reltol=1e-5
-.save v(atest) v(rfout)
-.tran 20p 260n 0 20p
+.save v(atest) v(rfout) v(xlna.vdet)
+.tran 20p 170n 0 20p
 
+* reads in the production procedure's windows
 .control
 run
 meas tran tone_off avg v(atest) from=5n to=20n
-meas tran tone_on avg v(atest) from=220n to=260n
-meas tran rfout_pp pp v(rfout) from=240n to=260n
+meas tran tone_on avg v(atest) from=145n to=170n
+meas tran rfout_pp pp v(rfout) from=145n to=170n
 print tone_off tone_on rfout_pp > detect.txt
+
+* vdet of the tone-off state at two supplies 10 mV apart
+dc vdd $&vdd_low $&vdd_high 0.01
+let vdet_supply_vv = (v(xlna.vdet)[1] - v(xlna.vdet)[0]) / (vdd_high - vdd_low)
+let vdet_v = v(xlna.vdet)[0]
+print vdet_v vdet_supply_vv > supply.txt
 .endc
 
 .end

@@ -206,7 +206,7 @@ def detector_deck(peak_v):
     body = f"""vtest_en test_en 0 {{vdd}}
 xcore vg vcas 0 vdd x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdet vref vdd 0 lna_core
 xdet rfout vb vdet vdd 0 lna_det
-xdetref test_en vb vref vdd 0 lna_detref
+xdetref test_en ibias vb vref vdd 0 lna_detref
 vtone rfout 0 dc 0 sin(0 {peak_v:.6g} {model.F0_HZ:g} 20n)
 .options method=trap reltol=1e-5
 .save v(vdet)"""

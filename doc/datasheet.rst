@@ -140,6 +140,98 @@ vref, the gate bias vg or the cascode bias vcas. The detector and its
 reference draw current only while test_en is high. Turning the test mode on
 changes S21 by less than 0.01 dB.
 
+Detector bias
+~~~~~~~~~~~~~
+
+The detector (lna_det) and its reference (lna_detref) are the same
+weak-inversion source follower, each sunk by an ibias-derived 10 uA in
+lna_bias, with its gate fed from vb through 50 kohm. lna_detref makes vb from
+ibias as well. Three pmos units of the ibias mirror, cascoded from the ibias
+pin, drive 9.7 uA at 27 C through the test_en header into a diode-connected
+copy of the follower over a 39 kohm res_high_po. The follower sources
+therefore sit at that current times the resistor, and they follow the supply
+only through the followers' own output conductance. This matters because the
+procedure takes the tone-off and tone-on readings of a code one after the
+other, so any supply change between them enters the shift unreduced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (run)
+     - Temperature, supply
+     - vdet
+     - vdet against vdd
+     - Gain error
+     - Gain error, 2 mV step
+   * - tt (1)
+     - 27 C, 1.8 V
+     - 0.403 V
+     - 0.033 V/V
+     - -0.117 dB
+     - -0.059 dB
+   * - ss and ss_cold (2)
+     - 27 C, 1.8 V
+     - 0.434 V
+     - 0.031 V/V
+     - -0.191 dB
+     - -0.135 dB
+   * - ff (3)
+     - 27 C, 1.8 V
+     - 0.365 V
+     - 0.031 V/V
+     - -0.066 dB
+     - -0.009 dB
+   * - ss (4)
+     - 85 C, 1.62 V
+     - 0.505 V
+     - 0.040 V/V
+     -
+     -
+   * - ss_cold (5)
+     - -40 C, 1.62 V
+     - 0.345 V
+     - 0.029 V/V
+     -
+     -
+   * - ff (6)
+     - -40 C, 1.98 V
+     - 0.296 V
+     - 0.023 V/V
+     -
+     -
+
+vdet is the tone-off level, and its supply sensitivity is taken from two
+operating points 10 mV apart. The gain error is the gain read at atest with
+the procedure's constant less S21 at rfout, with -30 dBm at rfin and the
+procedure's windows (tone off 5 to 20 ns, tone on 145 to 170 ns). In the
+step case the supply rises by 2 mV from 30 to 40 ns, between the two windows.
+The step raises the shift by 0.090 mV at tt, more than the 0.066 mV that the
+operating points give, because vb overshoots after the step and is still
+settling in the tone-on window. A scratch run of the same deck with the tone
+off read the step's effect on vdet as 0.088 mV in that window and 0.073 mV
+at 270 to 300 ns. The test-pin gain error must stay within 1.0 dB with the
+step.
+
+The follower sources must stay between the sinks' saturation voltage (about
+0.1 V) and the level at which vb leaves the cascode too little headroom. vb
+is highest at ss, 85 C and 1.62 V (1.15 V), where the cascode keeps 0.14 V
+against a saturation voltage of 0.10 V, and lowest at ff and -40 C, where the
+follower sources sit near 0.30 V. These device figures come from operating
+points of the detect bench's deck at each corner with the devices listed by
+``show m``, outside the repository.
+
+.. code-block:: sh
+
+   # runs 1 to 3 on the extracted core, run 2 at both slow corners
+   signoff sim -j 1 signoff/lna.toml detect --corner tt
+   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss
+   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss_cold
+   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ff
+   # runs 4 to 6, at the corners' own temperature and supply
+   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss --at temp=85 --at vdd=1.62
+   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss_cold --at temp=-40 --at vdd=1.62
+   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ff --at temp=-40 --at vdd=1.98
+
 Control register
 ----------------
 

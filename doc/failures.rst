@@ -243,6 +243,28 @@ Noise of sp without flicker noise
   ``.noise`` runs a code with the ports closed by 0.01 ohm, and the model
   reads 0.009 dB above ``.noise`` at tt.
 
+Detector reading moved by the supply
+  vb was a share of the supply. Two 64 um res_high_po legs around the
+  follower's replica put the follower sources at half of vdd less a vgs, so
+  vdet moved 0.502 V/V at tt (run 1 below). The procedure subtracts two
+  readings of vdet taken one after the other, so a supply change between them
+  enters the shift in full, and 2 mV between the tone-off and tone-on reads
+  moved the read gain at tt by 0.43 dB (run 1). vb is now the replica's vgs
+  over an ibias-derived current in a resistor (datasheet, section Detector
+  bias), and the same step moves the read gain by 0.058 dB. The first
+  version of that generator had a 48 um resistor and a 2 um header. It put vb
+  at 1.28 V at ss, 85 C and 1.62 V, and vdet moved 0.120 V/V there (run 2).
+  An operating point of that run's deck showed the cascode with 46 mV across
+  it, in triode. The resistor was shortened to 38 um and the header widened
+  to 4 um, which leaves the cascode 0.14 V.
+
+  .. code-block:: sh
+
+     # run 1, the divider with the detect bench of the fix
+     signoff sim -j 2 --samples 0 signoff/lna.toml detect --corner tt
+     # run 2, the first ibias-fed generator
+     signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss --at temp=85 --at vdd=1.62
+
 Crossings
 ---------
 

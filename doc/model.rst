@@ -285,13 +285,15 @@ took 41 to 53 s of wall time, two single-thread ngspice runs at a time.
      - +2.5
      - +2.7
    * - detector error at 27 C and 1.8 V (dB)
-     - -0.012
-     - -0.097
-     - -0.097
-     - +0.183
+     - -0.106
+     - -0.169
+     - -0.169
+     - -0.043
 
 ss and ss_cold share the detector's figure, since it is run at 27 C and 1.8 V
-on the same process. The intercept at ss is high because M1's third-order
+on the same process. The four runs were repeated once vb was taken from ibias
+(datasheet, section Detector bias), and the detector row is from those runs.
+Every other figure of the table read the same in them. The intercept at ss is high because M1's third-order
 term there lies near its zero crossing between weak and strong inversion, so
 the figure is sensitive to the bias.
 

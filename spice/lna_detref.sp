@@ -1,6 +1,6 @@
 * detector reference and follower bias
 
-.subckt lna_detref test_en vb vref vdd vss
+.subckt lna_detref test_en ibias vb vref vdd vss
 
 * enable inverter, minimum size because it only drives two small gates
 Xminvn test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -8,20 +8,25 @@ Xminvn test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0
 Xminvp test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias generator
-* a kit-resistor divider around a diode-connected replica of the follower was chosen because it puts the
-* follower sources at half of (vdd - Vgs), which stays between 0.4 and 0.7 V at every corner without a reference
+* vb is the replica's vgs over an ibias-derived current in a kit resistor, not a share of the supply,
+* so the follower sources move with vdd only through the followers' own output conductance
 
-* header, 2 um drops about 15 mV at 9 uA and leaks well under a nanoampere when off
-Xmhead top test_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* source, three ibias units as for the detector sinks, 9.7 uA at 27 C
+Xmsrc src ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* upper leg, 60 kohm so the generator draws about 9 uA at 1.8 V and under 12 uA at 1.98 V
-Xrtop top vb vss sky130_fd_pr__res_high_po W=0.35 L=64
+* cascode, the source's width at minimum length, so its vsg sits 0.22 to 0.35 V under the
+* mirror diode's and leaves the source saturated
+Xmcas cas ibias src vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* replica, the follower device at nearly the follower current so the two Vgs match
+* header, 4 um drops under 60 mV at 27 C and leaks well under a nanoampere when off
+Xmhead vb test_en_b cas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica, the follower device at the follower current so the two vgs match
 Xmrep vb vb rep vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
-* lower leg, equal to the upper leg to set the sources at half of (vdd - Vgs)
-Xrbot rep vss vss sky130_fd_pr__res_high_po W=0.35 L=64
+* level, about 39 kohm puts the follower sources near 0.4 V at 27 C and keeps vb low enough
+* for the cascode to stay saturated at ss, 85 C and 1.62 V
+Xrset rep vss vss sky130_fd_pr__res_high_po W=0.35 L=38
 
 * pull-down, minimum size because it only holds vb and the tap gates at vss when test_en is low
 Xmpull vb test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

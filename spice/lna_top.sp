@@ -46,7 +46,7 @@ xcout d rfout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * benches can read vds of m1 on the extracted core
 xcore g1 g2 s d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdet vref vdd vss lna_core
 xdet rfout vb vdet vdd vss lna_det
-xdetref test_en vb vref vdd vss lna_detref
+xdetref test_en ibias vb vref vdd vss lna_detref
 xmux vdet vref vg vcas test_en test_sel0 test_sel1 atest vdd vss lna_mux
 xstart vg n2 vdd vss lna_startup
 

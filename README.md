@@ -152,7 +152,7 @@ lna_ctrl give the protocol, the testbench and the flow.
 | spice/lna_dac.sp | 4-bit dac of pmos units with its switch inverters |
 | spice/lna_core.sp | the three above, the drawn core |
 | spice/lna_det.sp | two-MIM tap of rfout, weak-inversion follower, 2 pF filter |
-| spice/lna_detref.sp | identical follower with no RF, and the switched vb generator |
+| spice/lna_detref.sp | identical follower with no RF, and the switched vb generator fed from ibias |
 | spice/lna_mux.sp | four transmission gates with their decoder and enable |
 | spice/lna_startup.sp | power-on timer and a low-vt switch that shorts Rb while the supply comes up |
 | spice/lna_top.sp | inductors (series R for Q 10, 10, 8), Rg, Rg2, Cin, Cout, Rb, vcas bypass |

@@ -207,7 +207,7 @@ def passives(parts, vg):
     return frequencies, measured
 
 
-# the detector and its reference at the procedure's 27 C and 1.8 V, the rest of lna_core biasing them
+# the detector and its reference at the procedure's 27 C and 1.8 V and in its windows, the rest of lna_core biasing them
 def detector_deck(peak_v):
     body = f"""vtest_en test_en 0 {{vdd}}
 xcore vg vcas 0 vdd x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdet vref vdd 0 lna_core
@@ -216,9 +216,9 @@ xdetref test_en ibias vb vref vdd 0 lna_detref
 vtone rfout 0 dc 0 sin(0 {peak_v:.6g} {model.F0_HZ:g} 20n)
 .options method=trap reltol=1e-5
 .save v(vdet)"""
-    control = """tran 20p 260n 0 20p
+    control = """tran 20p 170n 0 20p
 meas tran tone_off avg v(vdet) from=5n to=20n
-meas tran tone_on avg v(vdet) from=220n to=260n
+meas tran tone_on avg v(vdet) from=145n to=170n
 print tone_off tone_on > detector.txt"""
     return block_deck("model: detector shift for a tone at rfout", body, control, temp_c=PROCEDURE_TEMP_C, vdd=PROCEDURE_VDD)
 

@@ -81,7 +81,8 @@ The tables are made by ``make datasheet`` (``python3 -m lna.datasheet``) from th
 values of the last ``signoff run`` of both configurations, and the run is
 named in the first line of the generated file. Every figure of the
 amplifier is simulated with lna_core extracted from its layout (wiring
-capacitance, no wiring resistance) and the detector, reference, mux,
+capacitance, with the counted resistance of the s and d wiring as resistors
+of the top level) and the detector, reference, mux,
 start-up switch and lumped parts as schematics. Rows whose figure is
 ``model.*`` come from the Python model, and the register's rows from Icarus
 and the place-and-route flow. Least and greatest are taken over the corners
@@ -130,8 +131,8 @@ At 27 C and 1.8 V the tester loads a frame with test_en high and test_sel at
 0, so that atest carries the detector output vdet. For each code it reads
 atest with the tone off and then with -30 dBm at 2.44 GHz at rfin. The shift
 is converted to the gain at rfout by the detector law shift = U_T ln I0(c A /
-U_T) with one detector constant c = 0.5583 for every process, and the code
-nearest G_typ = 14.152 dB is taken (of two codes equally near, the lower).
+U_T) with one detector constant c = 0.5505 for every process, and the code
+nearest G_typ = 14.166 dB is taken (of two codes equally near, the lower).
 The tester then loads that code with the test mode off. The code is held
 over supply and temperature.
 

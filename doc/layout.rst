@@ -392,9 +392,9 @@ on x.
 Resistance cross-check
 ----------------------
 
-The benches see the extracted capacitance only, so the wiring resistance was
-checked once on an extraction with resistance. The runs were made on the
-earlier drawing with one contact a head (gate paths of 3.89 ohm beside M1's
+The benches see the extracted capacitance and the counted s and d paths
+only, so the wiring resistance was checked on an extraction with resistance.
+The first runs were made on the earlier drawing with one contact a head (gate paths of 3.89 ohm beside M1's
 channel poly) and have not been repeated on the present pads. They used a
 scratch copy of the project that sets ``parasitics = "rc"`` on lna_core in ``signoff/lna.toml``
 and ``signoff/lna_core.toml``. Magic's resistance extraction joins every

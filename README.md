@@ -48,9 +48,10 @@ commit 8f7588a, wrote the same values.csv (`make test` 25 min 3 s). The datashee
 same run.
 
 Every bench of `signoff/lna.toml` simulates lna_core as extracted from its
-layout (wiring capacitance, no wiring resistance), with the detector, its
-reference, the mux, the start-up switch and the lumped parts of the top level
-as schematics. signoff's table calls these figures "on the schematic", because
+layout (wiring capacitance), with the resistance of the s and d wiring that
+the layout notes count as two resistors of the top level, and with the
+detector, its reference, the mux, the start-up switch and the lumped parts of
+the top level as schematics. signoff's table calls these figures "on the schematic", because
 part of the circuit is. f_k is of M1 as the schematic writes it, the same
 definition as the cascode's, biased at the operating point of the whole
 amplifier with the extracted core. The model rows come from the Python model,
@@ -213,10 +214,12 @@ Resistance cross-check).
 At 27 C and 1.8 V, with test_en high and test_sel at 0, the tester reads atest
 for each code with the tone off and then with -30 dBm at 2.44 GHz. The shift is
 converted to the gain at rfout by the detector law shift = U_T ln I0(c A / U_T)
-with one detector constant c = 0.5583 for every process, and the code nearest
-G_typ = 14.152 dB is taken (of two codes equally near, the lower). Both
-constants are in `lna/procedure.py` with the runs that made them: the detect
-and sparams benches at tt with `--samples 0` on the extracted core. The code
+with one detector constant c = 0.5505 for every process, and the code nearest
+G_typ = 14.166 dB is taken (of two codes equally near, the lower). Both
+constants are in `lna/procedure.py` with the runs that made them: c from the
+detect bench at tt with `--samples 0`, in the procedure's own windows, and
+G_typ as the procedure's own reading at code 8 from the trim bench at tt, both
+on the extracted core with the counted wiring. The code
 is then held over supply and temperature.
 
 The trim bench checks the reading against sp. At the picked code, the read
@@ -283,6 +286,10 @@ follows `make test`, and without both runs it stops and asks for `make test`.
 specification is built and met. Three stretch rows are missed and gate
 nothing: NF at tt (3.51 dB against 3 dB), NF with M1 as one instance (4.63 dB
 at ss) and f_k at ff (2.66 GHz). The extraction carries no wiring resistance.
+The s and d paths are carried as the hand count of the layout notes (0.260
+and 0.373 ohm), and a scratch extraction with resistance reads 0.588 and
+0.788 ohm, for NF at ss 0.11 dB higher (Layout, section Resistance
+cross-check).
 The flow's own `make lvs` fails as installed on a cell of the platform's
 netlist, so the routed lna_ctrl is checked by the router's DRC count and by
 timing alone (the notes Place and route of lna_ctrl).

@@ -345,8 +345,9 @@ fix and the row or run that covers it.
        counted wiring lands alone.
      - medium
      - The wiring and its levers landed in one change, each lever's worth
-       recorded: the drawn s path (-0.033 dB), the bias overhead moved into
-       M1 (-0.043 dB) and half the f_k margin at tt (-0.044 dB).
+       recorded: the drawn s path (-0.033 dB), M1's current raised by three
+       dac units (-0.043 dB, with the vcas branch kept at its current for
+       start-up) and half the f_k margin at tt (-0.044 dB).
      - rows ``nf`` and ``nf_code8`` with the wiring; design failures,
        section Noise figure with the counted wiring
    * - R32

@@ -275,7 +275,18 @@ Noise figure with the counted wiring
      units in place of 29, xm2c at 4 fingers, xmk at 5, xrc at 1.95 um) and
      the dac base raised from 42 to 45 units, so M1 runs about 4.5 % higher
      at every code. NF read 4.542 dB at 43 units and 4.513 dB at 45 units
-     (-0.043 dB), and supply power at tt 14.82 mW against the 15 mW row.
+     (-0.043 dB), and supply power at tt 14.82 mW against the 15 mW row. The
+     halved branch then failed the function bench at ss_cold in the first
+     clean-clone CI run of the change: the branch charges the 5 pF vcas
+     bypass at power-up, and with half its current vcas reached only 0.61 V
+     at 200 ns, so the dac drove vg to 1.57 V with M2r still off. The
+     start-up switch could not pull the gate of M1 back to vg through Cin
+     before it opened, supply current settled at 668 ns against the 680 ns
+     of the startup row, and the gain before the code-15 frame read 1.07 dB
+     high, so function_follow read -0.74 dB against at least 0.5 dB. The
+     branch is back at 29 units, which settles at 246 ns at ss_cold, and the
+     dac base stays at 45 units. NF at ss reads the same within 2 mdB, and
+     supply power at tt is 14.90 mW.
   3. Half the f_k margin at tt. The fingers of M1, M2 and the replica were
      narrowed from 13 to 12.85 um, which cuts the channel poly of Rg from
      19.34 to 19.12 ohm and the gate capacitance with it. f_k at tt rose

@@ -56,7 +56,7 @@ replica's vg, vcas and vss risers, xms2 and xmsw2, the inverters, and in an
 n-well of their own the pmos inverters, xpden and the dac switches. Substrate
 taps stand between the nmos devices. Every terminal rises in first metal to
 its own second-metal track in the channel above the row. xrc is a
-res_high_po of 2.85 um by 1.95 um with four contact slots at each end.
+res_high_po of 2.85 um by 1.01 um with four contact slots at each end.
 
 The pmos units of 4/1 um of the dac and of the bias (the ibias input, the
 vcas branch and the detector bias) form one array in one n-well.
@@ -78,13 +78,13 @@ vcas branch and the detector bias) form one array in one n-well.
      - 6
    * - vcas branch
      - vcas
-     - 15
+     - 29
    * - detector bias
      - nd0
      - 3
    * - dummies
      - vdd
-     - 16 in the array, plus the edges
+     - 2 in the array, plus the edges
 
 The array has five rows of 13 islands. An island holds two units that share
 their vdd source strip. Each slot is paired with the slot a half turn away
@@ -337,9 +337,9 @@ Extracted capacitance
 ---------------------
 
 Figures summing the capacitors of the extracted netlist that touch each net,
-from the netlist of ``signoff sim signoff/lna.toml noise --corner tt`` on the
+from the netlist of ``signoff sim signoff/lna.toml noise --corner ss`` on the
 present drawing (the same extraction as ``make extract``). The whole wiring is
-1513 fF.
+1562 fF.
 
 .. list-table::
    :header-rows: 1
@@ -363,11 +363,11 @@ present drawing (the same extraction as ``make extract``). The whole wiring is
      - 279.5
      - vss 161.9, g2 47.2, d 27.1, g1 24.7, x 18.7
    * - vg
-     - 121.3
-     - vdd 26.6, n3 24.4, ibias 23.7, vcas 14.6, vss 7.6
+     - 121.6
+     - vdd 26.3, n3 24.4, ibias 23.8, vcas 15.1, vss 7.6
    * - vcas
-     - 84.6
-     - vdd 19.6, ibias 16.9, vg 14.6, xc 14.4, nd0 8.5
+     - 111.8
+     - xc 27.9, vdd 24.5, ibias 21.0, vg 15.1, nd0 12.2
 
 Most of the coupling from d to s is the sidewall capacitance between the li
 of the d and s strips, and most of d to vss is the shields beside the d

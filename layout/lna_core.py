@@ -226,7 +226,7 @@ def tap(canvas, x0, y0, x1, y1, kind, metal=True):
 
 
 RES_HEAD = 2.0 + 0.08
-XRC = (2.85, 1.95)
+XRC = (2.85, 1.01)
 
 
 def res_high_po(canvas, x, y, width, length):
@@ -631,10 +631,10 @@ def core(canvas):
 # row of small devices: name, kind, fingers, width, length, strip nets, gate net, lvt
 ROW = [
     ("tap", "p", 20.0),
-    ("xmk", "n", 5, 20.0, 0.5, ["vss", "xk"] * 3, "xk", True),
+    ("xmk", "n", 10, 20.0, 0.5, ["vss", "xk"] * 5 + ["vss"], "xk", True),
     ("tap", "p", 20.0),
     ("xrc",),
-    ("xm2c", "n", 4, 13.0, 0.15, ["xc", "vcas"] * 2 + ["xc"], "vcas", True),
+    ("xm2c", "n", 8, 13.0, 0.15, ["xc", "vcas"] * 4 + ["xc"], "vcas", True),
     ("tap", "p", 13.0),
     ("tap", "p", 4.0),
     ("xmnd", "n", 2, 4.0, 2.0, ["vss", "nd", "vss"], "nd", False),
@@ -727,7 +727,7 @@ def device_row(canvas, x, y, corridor, risers, starts):
     return channel
 
 
-ARRAY = [("n0", 3), ("n1", 6), ("n2", 12), ("n3", 24), ("vg", 45), ("ibias", 6), ("vcas", 15), ("nd0", 3)]
+ARRAY = [("n0", 3), ("n1", 6), ("n2", 12), ("n3", 24), ("vg", 45), ("ibias", 6), ("vcas", 29), ("nd0", 3)]
 ARRAY_ROWS = 5
 ARRAY_ISLANDS = 13
 ISLAND = 3 * STRIP + 2 * 1.0

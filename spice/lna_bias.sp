@@ -12,18 +12,19 @@ xp0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd
 xm1r xr vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=25.7 nf=2 ad=3.7265 as=7.453 pd=26.28 ps=52.56
 xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=25.7 nf=2 ad=3.7265 as=7.453 pd=26.28 ps=52.56
 
-* vcas branch: vcas sits one low-vt diode above m2c's source. m2c is 4
+* vcas branch: vcas sits one low-vt diode above m2c's source. m2c is 8
 * fingers of m2 near a ninth of m2's current density, so vcas less vgs of m2
 * (vds of m1) is the diode's vgs less the vgs step between the two densities,
 * near 0.45 V, and a short poly resistor adds about 35 mV. The diode's fall
 * with temperature offsets the rise of the ibias-derived current, so vds of m1
 * stays within 0.40 to 0.54 V at the corners and vcas leaves the pmos 0.35 V
-* at 1.62 V, -40 C. The branch runs at 15 units, about half of the first
-* cut's 29, because its current is overhead that m1 can use
-xpc vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=60 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=52 nf=4 ad=7.54 as=11.31 pd=53.15 ps=79.73
-xrc xc xk vss sky130_fd_pr__res_high_po w=2.85 l=1.95
-xmk xk xk vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=100 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+* at 1.62 V, -40 C. The branch's 29 units also charge the vcas bypass at
+* power-up before the replica can hold vg, which 15 units did too slowly at
+* ss, -40 C
+xpc vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=116 nf=29 ad=17.4 as=17.4 pd=128.7 ps=128.7
+xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=104 nf=8 ad=15.08 as=18.85 pd=106.3 ps=132.9
+xrc xc xk vss sky130_fd_pr__res_high_po w=2.85 l=1.01
+xmk xk xk vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
 * detector bias: 10 uA into an nmos diode, mirrored into one sink per follower
 xpd nd0 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16

@@ -3,8 +3,8 @@
 .subckt lna_dac ibias trim0 trim1 trim2 trim3 iout vdd vss
 
 * base current, 45 units (150 uA at 20 uA ibias), sets code 0 at 0.65 of
-* the code-8 current. three units above the first 42 carry the bias overhead
-* that the halved vcas branch gave up into m1
+* the code-8 current. three units above the first cut's 42 raise m1's
+* current by 4.5 percent, which nf at ss needs with the counted wiring
 xpb iout ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=180 nf=45 ad=26.68 as=26.68 pd=197.34 ps=197.34
 
 * binary units, 3 units (10 uA) an lsb, so a step moves the replica

@@ -148,7 +148,7 @@ lna_ctrl give the protocol, the testbench and the flow.
 
 | File | Contents |
 |---|---|
-| spice/lna_cascode.sp | M1 and the low-vt cascode M2, 72 fingers of 13/0.15 um each, one instance per finger; typed out by spice/lna_cascode.py |
+| spice/lna_cascode.sp | M1 and the low-vt cascode M2, 72 fingers of 12.85/0.15 um each, one instance per finger; typed out by spice/lna_cascode.py |
 | spice/lna_bias.sp | ibias mirror, wide-swing replica at 1:36, vcas branch, detector sinks |
 | spice/lna_dac.sp | 4-bit dac of pmos units with its switch inverters |
 | spice/lna_core.sp | the three above, the drawn core |
@@ -156,27 +156,28 @@ lna_ctrl give the protocol, the testbench and the flow.
 | spice/lna_detref.sp | identical follower with no RF, and the switched vb generator fed from ibias |
 | spice/lna_mux.sp | four transmission gates with their decoder and enable |
 | spice/lna_startup.sp | power-on timer and a low-vt switch that shorts Rb while the supply comes up |
-| spice/lna_top.sp | inductors (series R for Q 10, 10, 8), Rg, Rg2, Cin, Cout, Rb, vcas bypass |
+| spice/lna_top.sp | inductors (series R for Q 10, 10, 8), Rg, Rg2, Cin, Cout, Rb, vcas bypass, the counted s and d wiring |
 | spice/lna.sp | the cells and the top level, included by the benches |
 | layout/lna_core.py | the layout of lna_core, drawn with gdstk |
 | rtl/lna_ctrl.sv | the serial register lna_ctrl, SystemVerilog |
 | flow/config.mk, flow/lna_ctrl.sdc | lna_ctrl's setup and constraints for the stock OpenROAD flow on sky130hd |
 
-M1's gate resistance is the poly of 72 fingers of 13 um contacted at one end,
-48.2 ohm/sq times 13/(3 x 0.15) over 72, or 19.34 ohm, plus the drawn gate
-path of two poly contacts a finger, the head poly, li, vias and the g1 bus
-(2.16 ohm), 21.50 ohm in all. It is a res_generic_po, so it follows the res
-corner and makes noise. M2's gate is contacted at both ends, 6.47 ohm with its
-paths.
+M1's gate resistance is the poly of 72 fingers of 12.85 um contacted at one
+end, 48.2 ohm/sq times 12.85/(3 x 0.15) over 72, or 19.12 ohm, plus the drawn
+gate path of two poly contacts a finger, the head poly, li, vias and the g1
+bus (2.16 ohm), 21.28 ohm in all. It is a res_generic_po, so it follows the
+res corner and makes noise. M2's gate is contacted at both ends, 6.41 ohm with
+its paths. The s and d wiring of the core (0.260 and 0.373 ohm, counted in
+the notes Layout) are first-metal resistors of the kit in the top level.
 
 The replica copies M1 and M2 at 1:36 and is fed by the dac at vg. M1r's gate
 is tied to M2r's drain, so vds of M1r is vcas less vgs of M2r, exactly as for
 M1. vcas comes from 8 fingers of M2 near a ninth of M2's current density over
-a low-vt diode, which holds vds of M1 between 0.41 and 0.54 V at the corners
-and codes (0.39 V at ff, 85 C and 1.62 V), and leaves the dac and the vcas
-source their headroom at 1.62 V. The dac sources
-42 units of ibias/6 at code 0 and 3 units an LSB, so code 8 gives 66 units
-(220 uA into the replica and about 7.8 mA in M1).
+a low-vt diode, which holds vds of M1 between 0.40 and 0.54 V at the corners
+and codes (0.38 V at ff, 85 C and 1.62 V), and leaves the dac and the vcas
+source their headroom at 1.62 V. The dac sources 45 units of ibias/6 at code
+0 and 3 units an LSB, so code 8 gives 69 units (230 uA into the replica and
+about 7.9 mA in M1).
 
 Cin is 12.8 pF, so that Lg can be 2.5 nH, whose series loss is the largest
 noise of the match. The gate of M1 is biased from vg through Rb (10 kohm), and
@@ -203,11 +204,14 @@ The picture is drawn by `python3 doc/plot_layout.py build/layout/lna_core.gds
 doc/lna_core_layout.png` after `make layout`.
 
 The extraction carries wiring capacitance and no resistance. The drawn gate
-paths are counted in Rg and Rg2 by hand. Runs with Magic's resistance
-extraction on an earlier drawing put the resistance of the substrate and of
-the s, d and x wiring at up to 0.46 dB of NF at ss, an upper bound, since that
-extraction joins every terminal to its wire at one point (Layout, section
-Resistance cross-check).
+paths are counted in Rg and Rg2 by hand, and the s and d paths in two
+resistors of the top level. Runs with Magic's resistance extraction on an
+earlier drawing put the resistance of the substrate and of the s, d and x
+wiring at up to 0.46 dB of NF at ss, and on the present drawing the s and d
+paths read 0.588 and 0.788 ohm against the hand count's 0.260 and 0.373 ohm,
+for NF at ss 0.11 dB higher. Both are upper bounds, since that extraction
+joins every terminal to its wire at one point (Layout, section Resistance
+cross-check).
 
 ## Trim procedure
 

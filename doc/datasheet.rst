@@ -132,7 +132,7 @@ At 27 C and 1.8 V the tester loads a frame with test_en high and test_sel at
 atest with the tone off and then with -30 dBm at 2.44 GHz at rfin. The shift
 is converted to the gain at rfout by the detector law shift = U_T ln I0(c A /
 U_T) with one detector constant c = 0.5505 for every process, and the code
-nearest G_typ = 14.166 dB is taken (of two codes equally near, the lower).
+nearest G_typ = 14.174 dB is taken (of two codes equally near, the lower).
 The tester then loads that code with the test mode off. The code is held
 over supply and temperature.
 

@@ -170,10 +170,10 @@ found, each with its fix in the second cut and the run or row that covers it.
        head adds 2.1 ohm over 72 fingers, in neither netlist.
      - medium
      - The fingers were narrowed from 14.5 to 13 um for the same f_k margin,
-       and later to 12.85 um (R31). Rg is the channel poly,
-       48.2*12.85/(3*0.15)/72 = 19.12 ohm, plus the drawn gate path of two
+       and later to 12.865 um (R31). Rg is the channel poly,
+       48.2*12.865/(3*0.15)/72 = 19.14 ohm, plus the drawn gate path of two
        poly contacts a finger, the head poly, li, vias and the g1 bus
-       (2.16 ohm), 21.28 ohm in ``spice/lna_top.sp``. Rg2 of M2, contacted
+       (2.16 ohm), 21.30 ohm in ``spice/lna_top.sp``. Rg2 of M2, contacted
        at both ends, is 6.41 ohm. Layout, section Gate resistance, counts
        each path.
      - row ``fk`` at tt; row ``nf`` at ss
@@ -347,7 +347,7 @@ fix and the row or run that covers it.
      - The wiring and its levers landed in one change, each lever's worth
        recorded: the drawn s path (-0.033 dB), M1's current raised by three
        dac units (-0.043 dB, with the vcas branch kept at its current for
-       start-up) and half the f_k margin at tt (-0.044 dB).
+       start-up) and half the f_k margin at tt (-0.040 dB).
      - rows ``nf`` and ``nf_code8`` with the wiring; design failures,
        section Noise figure with the counted wiring
    * - R32

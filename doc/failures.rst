@@ -292,10 +292,13 @@ Noise figure with the counted wiring
      19.34 to 19.12 ohm and the gate capacitance with it. f_k at tt rose
      from 2.300 to 2.348 GHz (the margin to 2.4 GHz was 0.100 GHz) and NF
      read 4.469 dB (-0.044 dB). Scratch runs with 12.8 um read 2.365 GHz and
-     4.459 dB, which spends more than half the margin.
+     4.459 dB, which spends more than half the margin. With the vcas branch
+     back at 29 units, 12.85 um read 2.3501 GHz, at the edge of half the
+     margin, so the fingers are now 12.865 um (Rg 21.30 ohm), which read
+     2.3455 GHz and NF of 4.472 dB (-0.040 dB from attempt 2).
 
-  With the count on the 12.85 um strips (s 0.260 ohm, d 0.373 ohm), NF at ss
-  reads 4.469 dB, 31 mdB inside nf_code8.
+  With the count on the present strips (s 0.260 ohm, d 0.373 ohm), NF at ss
+  reads 4.472 dB, 28 mdB inside nf_code8.
 
 Detector reading moved by the supply
   vb was a share of the supply. Two 64 um res_high_po legs around the

@@ -28,7 +28,7 @@ Placement
 ---------
 
 M1 and M2 are drawn as stacked pairs, twelve groups of 6 pairs, each group in
-one diffusion 6.32 um wide and 12.85 um tall. Along the row every M1 finger
+one diffusion 6.32 um wide and 12.865 um tall. Along the row every M1 finger
 drains straight into the source of one M2 finger through a strip of bare
 diffusion, so one period of two pairs reads s, M1, x, M2, d, M2, x, M1, and
 the next period starts on the same s strip. The s and d strips are 0.29 um
@@ -36,9 +36,9 @@ wide and carry licons and li over the whole finger. The x strips are 0.415 um
 wide and carry no li over the channel, because Magic's rule lvtn.3b keeps a
 standard gate 0.415 um from an lvt gate across bare diffusion (KLayout's
 lvtn.3a and lvtn.4b together ask 0.36 um). The extraction writes 72 devices of
-12.85/0.15 um for each of M1 and M2, one per gate stripe, with 2.666 um\ :sup:`2`
-(perimeter 13.265 um) on the x side of every finger and 1.863 um\ :sup:`2` on
-the s or d side, or 3.727 um\ :sup:`2` where the s strip at a group's end
+12.865/0.15 um for each of M1 and M2, one per gate stripe, with 2.670 um\ :sup:`2`
+(perimeter 13.28 um) on the x side of every finger and 1.865 um\ :sup:`2` on
+the s or d side, or 3.731 um\ :sup:`2` where the s strip at a group's end
 belongs to one finger.
 
 Substrate tap strips stand between the groups and at both ends of the row,
@@ -275,7 +275,7 @@ counted by hand with the resistances of Magic's tech file (poly 48.2 ohm/sq,
 poly contact 152 ohm, li 12.8 ohm/sq, mcon 9.3 ohm, via1 4.5 ohm, via2
 3.41 ohm, met1 and met2 0.125 ohm/sq, met3 0.047 ohm/sq). The figures are
 those of the 72 fingers in parallel, and the poly of the channel itself
-(19.12 ohm for M1 over 72 fingers of 12.85 um) is not included.
+(19.14 ohm for M1 over 72 fingers of 12.865 um) is not included.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +330,7 @@ mcon and two via1 a finger below. The trunk is 66 via2 (0.052 ohm), 11.9 um
 of third metal (0.127 ohm) and 3.7 um of second metal (0.105 ohm), each
 4.4 um wide.
 
-With every part counted, Rg of M1 is 19.12 + 2.16 = 21.28 ohm. The two gate
+With every part counted, Rg of M1 is 19.14 + 2.16 = 21.30 ohm. The two gate
 paths of M2 together make 1.63 ohm beside its channel poly.
 
 Extracted capacitance
@@ -351,17 +351,17 @@ present drawing (the same extraction as ``make extract``). The whole wiring is
      - 71.7
      - s 24.7, vss 20.7, g2 20.2, d 3.6, x 2.5
    * - x
-     - 67.2
-     - s 18.7, g2 17.3, d 14.4, vss 14.1, g1 2.5
+     - 67.1
+     - s 18.6, g2 17.3, d 14.4, vss 14.1, g1 2.5
    * - g2
      - 175.4
      - s 47.2, d 47.0, vss 41.8, g1 20.2, x 17.3
    * - d
-     - 212.3
+     - 212.4
      - vss 117.4, g2 47.0, s 27.1, x 14.4, g1 3.6
    * - s
      - 279.5
-     - vss 161.9, g2 47.2, d 27.1, g1 24.7, x 18.7
+     - vss 161.9, g2 47.2, d 27.1, g1 24.7, x 18.6
    * - vg
      - 121.6
      - vdd 26.3, n3 24.4, ibias 23.8, vcas 15.1, vss 7.6
@@ -481,7 +481,7 @@ figures of both networks are upper bounds, since the extraction joins each
 terminal at one point.
 
 The cross-check of the s and d paths was repeated on the present drawing
-(12.85 um fingers, the widened s risers and the s bus under four metals). A
+(12.865 um fingers, the widened s risers and the s bus under four metals). A
 scratch copy of the project set ``parasitics = "rc"`` on lna_core in
 ``signoff/lna_core.toml`` and ran ``signoff extract signoff/lna_core.toml``.
 A dc run of the extracted s resistors alone, with 1/72 of a unit current into
@@ -506,8 +506,8 @@ The extraction joins every source and drain to its strip at one point, so it
 reads above the hand count, as in the first cross-check. ``spice/lna_top.sp``
 carries the hand count. With the extraction's figures in rwire_s and rwire_d
 in a scratch copy of the top level, ``.noise`` at ss (the deck of ``signoff
-sim signoff/lna.toml noise --corner ss``) reads NF of 4.575 dB against
-4.469 dB with the hand count.
+sim signoff/lna.toml noise --corner ss``) reads NF of 4.577 dB against
+4.472 dB with the hand count.
 
 Verification
 ------------

@@ -234,7 +234,7 @@ Detector error
 lna_det and lna_detref are run with test_en high at 27 C and 1.8 V, the
 trim procedure's conditions, with lna_core at code 8 sinking their currents.
 rfout is driven by a tone of the peak that -30 dBm gives at the typical gain
-(G_typ, 14.166 dB). The shift of vdet, tone on (145 to 170 ns) less tone off
+(G_typ, 14.174 dB). The shift of vdet, tone on (145 to 170 ns) less tone off
 (5 to 20 ns, the procedure's windows), is converted by the procedure's law with its detector constant, and
 ``detector_error_db`` is the gain so read less the gain that made the tone.
 The transient takes about 35 s, so it runs beside the other decks.

@@ -363,7 +363,7 @@ RISE_ROWS = (0.28, 0.64)
 # g2 from the upper bus down the middle of the row over the replica, under the g1 bus in second metal
 TRUNK = 4.4
 # finger width of M1, M2 and their replica, the same as spice/lna_cascode.py's
-FINGER = 12.85
+FINGER = 12.865
 # half-widths of the s riser below the g1 stacks, beside a d drop and beside a tap strip
 RISER_WIDE = 0.5
 RISER_END = 0.3

@@ -1,16 +1,16 @@
 """Constants of the production trim procedure."""
 
 # detector constant c = a / n, fitted at the typical corner from the shift
-# (7.1439 mV) and the rfout peak (51.086 mV) in the procedure's windows (5 to
+# (7.156 mV) and the rfout peak (51.13 mV) in the procedure's windows (5 to
 # 20 ns and 145 to 170 ns) of `signoff sim signoff/lna.toml detect --corner tt
 # --samples 0` on the extracted core with the counted s and d wiring
 DETECTOR_CONSTANT = 0.5505
 
 # G_typ, the gain that the procedure aims at: its own reading at code 8 on the
-# typical corner at 27 C and 1.8 V (14.1659 dB), from `signoff sim
+# typical corner at 27 C and 1.8 V (14.1737 dB), from `signoff sim
 # signoff/lna.toml trim --corner tt` with the constant above, on the same
-# netlist. S21 from sp at that code reads 14.1875 dB
-G_TYP_DB = 14.166
+# netlist. S21 from sp at that code reads 14.1952 dB
+G_TYP_DB = 14.174
 
 TONE_DBM = -30.0
 PROCEDURE_TEMP_C = 27.0

@@ -6,11 +6,11 @@
 * bias and the dac is a whole number of these units
 xp0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* replica of the cascode pair at 1:36 (2 fingers of 12.85 um each), fed by
+* replica of the cascode pair at 1:36 (2 fingers of 12.865 um each), fed by
 * the dac at vg. m1r's gate is tied to m2r's drain, so vds of m1r is set
 * by vcas exactly as for m1, and m1 copies m1r's current at every code
-xm1r xr vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=25.7 nf=2 ad=3.7265 as=7.453 pd=26.28 ps=52.56
-xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=25.7 nf=2 ad=3.7265 as=7.453 pd=26.28 ps=52.56
+xm1r xr vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=25.73 nf=2 ad=3.7309 as=7.4617 pd=26.31 ps=52.62
+xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=25.73 nf=2 ad=3.7309 as=7.4617 pd=26.31 ps=52.62
 
 * vcas branch: vcas sits one low-vt diode above m2c's source. m2c is 8
 * fingers of m2 near a ninth of m2's current density, so vcas less vgs of m2

@@ -148,7 +148,7 @@ lna_ctrl give the protocol, the testbench and the flow.
 
 | File | Contents |
 |---|---|
-| spice/lna_cascode.sp | M1 and the low-vt cascode M2, 72 fingers of 12.85/0.15 um each, one instance per finger; typed out by spice/lna_cascode.py |
+| spice/lna_cascode.sp | M1 and the low-vt cascode M2, 72 fingers of 12.865/0.15 um each, one instance per finger; typed out by spice/lna_cascode.py |
 | spice/lna_bias.sp | ibias mirror, wide-swing replica at 1:36, vcas branch, detector sinks |
 | spice/lna_dac.sp | 4-bit dac of pmos units with its switch inverters |
 | spice/lna_core.sp | the three above, the drawn core |
@@ -162,10 +162,10 @@ lna_ctrl give the protocol, the testbench and the flow.
 | rtl/lna_ctrl.sv | the serial register lna_ctrl, SystemVerilog |
 | flow/config.mk, flow/lna_ctrl.sdc | lna_ctrl's setup and constraints for the stock OpenROAD flow on sky130hd |
 
-M1's gate resistance is the poly of 72 fingers of 12.85 um contacted at one
-end, 48.2 ohm/sq times 12.85/(3 x 0.15) over 72, or 19.12 ohm, plus the drawn
+M1's gate resistance is the poly of 72 fingers of 12.865 um contacted at one
+end, 48.2 ohm/sq times 12.865/(3 x 0.15) over 72, or 19.14 ohm, plus the drawn
 gate path of two poly contacts a finger, the head poly, li, vias and the g1
-bus (2.16 ohm), 21.28 ohm in all. It is a res_generic_po, so it follows the
+bus (2.16 ohm), 21.30 ohm in all. It is a res_generic_po, so it follows the
 res corner and makes noise. M2's gate is contacted at both ends, 6.41 ohm with
 its paths. The s and d wiring of the core (0.260 and 0.373 ohm, counted in
 the notes Layout) are first-metal resistors of the kit in the top level.
@@ -219,7 +219,7 @@ At 27 C and 1.8 V, with test_en high and test_sel at 0, the tester reads atest
 for each code with the tone off and then with -30 dBm at 2.44 GHz. The shift is
 converted to the gain at rfout by the detector law shift = U_T ln I0(c A / U_T)
 with one detector constant c = 0.5505 for every process, and the code nearest
-G_typ = 14.166 dB is taken (of two codes equally near, the lower). Both
+G_typ = 14.174 dB is taken (of two codes equally near, the lower). Both
 constants are in `lna/procedure.py` with the runs that made them: c from the
 detect bench at tt with `--samples 0`, in the procedure's own windows, and
 G_typ as the procedure's own reading at code 8 from the trim bench at tt, both

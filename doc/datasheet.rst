@@ -92,6 +92,17 @@ Typical is the tt figure, at code 8 where a row has several codes.
 
 .. include:: datasheet/characteristics.rst
 
+Supply power is specified on the typical die. In the CI run of the tables it
+is 14.90 mW at tt and code 8, and 14.08 to 15.23 mW over 10 mismatch samples
+of the typical die (mean 14.77 mW, sigma 0.34 mW), so 3 of the 10 samples draw
+more than 15 mW. The spread comes from the replica, the dac units and the
+mirror, which set M1's current. The current is not lowered to cover it,
+because the NF rows need it: NF at code 8 at ss (4.47 dB) holds 4.5 dB with
+the counted wiring only after M1's current was raised by three dac units, and
+each unit is worth about 15 mdB of NF there (design failures, section Noise
+figure with the counted wiring). A die whose current is high also reads a
+high gain at test and trims to a lower code, which lowers its current.
+
 Curves
 ------
 
@@ -168,46 +179,51 @@ other, so any supply change between them enters the shift unreduced.
      - 27 C, 1.8 V
      - 0.403 V
      - 0.033 V/V
-     - -0.117 dB
-     - -0.059 dB
-   * - ss and ss_cold (2)
+     - +0.000 dB
+     - +0.057 dB
+   * - ss and ss_cold (1)
      - 27 C, 1.8 V
-     - 0.434 V
+     - 0.435 V
      - 0.031 V/V
-     - -0.191 dB
-     - -0.135 dB
-   * - ff (3)
+     - -0.059 dB
+     -
+   * - ff (1)
      - 27 C, 1.8 V
      - 0.365 V
      - 0.031 V/V
-     - -0.066 dB
-     - -0.009 dB
-   * - ss (4)
+     - +0.054 dB
+     -
+   * - ss (2)
      - 85 C, 1.62 V
      - 0.505 V
      - 0.040 V/V
      -
      -
-   * - ss_cold (5)
+   * - ss_cold (3)
      - -40 C, 1.62 V
      - 0.345 V
      - 0.029 V/V
      -
      -
-   * - ff (6)
+   * - ff (4)
      - -40 C, 1.98 V
      - 0.296 V
      - 0.023 V/V
      -
      -
 
+The gain error at tt is near zero by construction, because the detector
+constant is fitted there (``lna/procedure.py``). The row trim_read_error
+checks the reading at every process against sp instead.
+
 vdet is the tone-off level, and its supply sensitivity is taken from two
 operating points 10 mV apart. The gain error is the gain read at atest with
 the procedure's constant less S21 at rfout, with -30 dBm at rfin and the
 procedure's windows (tone off 5 to 20 ns, tone on 145 to 170 ns). In the
 step case the supply rises by 2 mV from 30 to 40 ns, between the two windows.
-The step raises the shift by 0.090 mV at tt, more than the 0.066 mV that the
-operating points give, because vb overshoots after the step and is still
+In runs of the detect bench before the core's final sizing, the step raised
+the shift by 0.090 mV at tt, more than the 0.066 mV that the operating points
+give, because vb overshoots after the step and is still
 settling in the tone-on window. A scratch run of the same deck with the tone
 off read the step's effect on vdet as 0.088 mV in that window and 0.073 mV
 at 270 to 300 ns. The test-pin gain error must stay within 1.0 dB with the
@@ -223,12 +239,12 @@ points of the detect bench's deck at each corner with the devices listed by
 
 .. code-block:: sh
 
-   # runs 1 to 3 on the extracted core, run 2 at both slow corners
-   signoff sim -j 1 signoff/lna.toml detect --corner tt
-   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss
-   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss_cold
-   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ff
-   # runs 4 to 6, at the corners' own temperature and supply
+   # run 1, the detect bench of the clean-clone CI run of commit c77826c
+   signoff run signoff/lna.toml
+   # runs 2 to 4, at the corners' own temperature and supply, on the extracted
+   # core before its final sizing, which left ibias and the detector sinks as
+   # they were; the same bench at 27 C on that netlist read vdet and its supply
+   # sensitivity as run 1 does, to the digits shown
    signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss --at temp=85 --at vdd=1.62
    signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss_cold --at temp=-40 --at vdd=1.62
    signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ff --at temp=-40 --at vdd=1.98

@@ -248,10 +248,11 @@ Output match off centre
   20 um put the output null near 2.14 GHz, and the worst S22 from 2.40 to
   2.48 GHz read -8.5 dB at ss. Scans of Ld from 3.2 to 3.8 nH and Cout from 18
   to 20 um with the sparams deck at code 8 at every corner chose 3.3 nH and 20
-  by 20 um, which put the null at 2.44 GHz at tt. On the final core
-  (``signoff sim signoff/lna.toml sparams --corner C --samples 0``, codes 0, 8
-  and 15) the worst S22 in the band is -11.9 dB (ff, code 15) and the S21
-  tilt across the band lies between -0.03 and -0.24 dB. The own row s22 holds
+  by 20 um, which put the null at 2.44 GHz at tt. On the final core the CI
+  run of commit c77826c reads the worst S22 in the band at -12.0 dB (ff, code
+  15), and ``signoff sim signoff/lna.toml sparams --corner C --samples 0`` at
+  codes 0, 8 and 15 reads the S21 tilt across the band between -0.03 and
+  -0.24 dB. The own row s22 holds
   the band at every corner.
 
 Noise figure with the counted wiring

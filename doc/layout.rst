@@ -339,7 +339,8 @@ Extracted capacitance
 Figures summing the capacitors of the extracted netlist that touch each net,
 from the netlist of ``signoff sim signoff/lna.toml noise --corner ss`` on the
 present drawing (the same extraction as ``make extract``). The whole wiring is
-1562 fF.
+1493 fF (``lna_core.wiring_fF`` of ``signoff run signoff/lna_core.toml`` in
+the CI run of commit c77826c).
 
 .. list-table::
    :header-rows: 1
@@ -512,14 +513,14 @@ sim signoff/lna.toml noise --corner ss``) reads NF of 4.577 dB against
 Verification
 ------------
 
-``signoff run signoff/lna_core.toml`` ends in SIGNOFF PASS: drc (KLayout and
-Magic's full rules) finds nothing, lvs finds the layout equal to the
-schematic, pex extracts 1466 fF of wiring, core_s21 holds 13.95 dB or more at
-the four corners (ss is the lowest), and the layout fault
-``tests/faults/replica_finger_short.patch`` is caught by lvs.
-
-With the extracted core, ``signoff sim signoff/lna.toml sparams --corner C
---samples 0`` reads:
+In the clean-clone CI run of commit c77826c, ``signoff run
+signoff/lna_core.toml`` ends in SIGNOFF PASS: drc (KLayout and Magic's full
+rules) finds nothing, lvs finds the layout equal to the schematic, pex
+extracts 1493 fF of wiring, core_s21 holds 14.13 dB or more at the four
+corners (ss is the lowest), and the layout fault
+``tests/faults/replica_finger_short.patch`` is caught by lvs. The sparams
+bench of ``signoff run signoff/lna.toml`` in the same run, on the extracted
+core with the counted s and d wiring, reads:
 
 .. list-table::
    :header-rows: 1
@@ -530,38 +531,28 @@ With the extracted core, ``signoff sim signoff/lna.toml sparams --corner C
      - k_min, code 15
      - S21 at code 8 (dB)
    * - tt
-     - 3.61
-     - 2.55
-     - 2.13
-     - 14.06
+     - 3.96
+     - 2.94
+     - 2.54
+     - 14.20
    * - ff
-     - 3.20
-     - 2.44
-     - 2.16
-     - 14.48
+     - 3.25
+     - 2.55
+     - 2.28
+     - 14.52
    * - ss
-     - 3.88
-     - 2.50
-     - 1.91
-     - 13.95
+     - 4.60
+     - 3.24
+     - 2.71
+     - 14.13
    * - ss_cold
-     - 3.47
-     - 2.29
-     - 1.77
-     - 14.05
+     - 3.88
+     - 2.77
+     - 2.32
+     - 14.34
 
-``signoff sim signoff/lna.toml noise --corner ss`` reads NF as 4.532 dB with
-Rg and Rg2 of ``spice/lna_top.sp`` as they stand (21.45 ohm, which counts one
-contact a finger and nothing beyond the contacts). That is 42 mdB above the
-earlier drawing, from the 19.5 fF more on g1, and above the 4.5 dB of the
-nf_code8 row. The same run in scratch copies of the project with Rg set to
-each drawing's own figure (``l`` of xr in ``lna_gate_m1`` at 4.80 for the
-earlier drawing's 23.23 ohm, 4.44 for the present 21.50 ohm, Rg2 as it
-stands) reads 4.646 dB for the earlier drawing and 4.536 dB for the present
-one.
-
-Cin was then raised to 12.8 pF and Lg lowered to 2.5 nH, with a start-up
-switch across Rb (design failures, section Noise figure at ss on the extracted
-core). ``signoff sim signoff/lna.toml noise --corner ss`` then reads NF at
-code 8 as 4.462 dB, and ``signoff sim signoff/lna.toml trim --corner ss``
-reads 4.419 dB with the picked code 9.
+The noise bench of the same run reads NF at code 8 of 4.472 dB at ss, and the
+trim bench picks code 8 there, so NF with the picked code is the same figure.
+The steps from the first drawn core to this figure are in the design
+failures, sections Noise figure at ss on the extracted core and Noise figure
+with the counted wiring.

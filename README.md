@@ -38,12 +38,11 @@ start-up switch are schematics.
 
 Figures from `signoff run signoff/lna.toml` and `signoff run
 signoff/lna_core.toml`, run by `.ci/run` with an empty HOME in a clean clone of
-commit 59bca92 (`make test` took 26 min 2 s of wall time on 8 cores; the trim
-procedure is the slowest bench, about 17 minutes a corner with the corners
+commit c77826c (`make test` took 21 min 49 s of wall time on 8 cores; the trim
+procedure is the slowest bench, about 13 minutes a corner with the corners
 side by side), worst over the four corners tt, ss (1.62 V, 85 C, res and cap
 high), ss_cold (1.62 V, -40 C) and ff (1.98 V, -40 C). Both runs end in
-SIGNOFF PASS, and `signoff/pending` is empty. A second clean-clone run, of
-commit 8f7588a, wrote the same values.csv (`make test` 25 min 3 s). The datasheet
+SIGNOFF PASS, and `signoff/pending` is empty. The datasheet
 (`doc/datasheet.rst`) gives least, typical and greatest of every row from the
 same run.
 
@@ -51,73 +50,83 @@ Every bench of `signoff/lna.toml` simulates lna_core as extracted from its
 layout (wiring capacitance), with the resistance of the s and d wiring that
 the layout notes count as two resistors of the top level, and with the
 detector, its reference, the mux, the start-up switch and the lumped parts of
-the top level as schematics. signoff's table calls these figures "on the schematic", because
-part of the circuit is. f_k is of M1 as the schematic writes it, the same
-definition as the cascode's, biased at the operating point of the whole
-amplifier with the extracted core. The model rows come from the Python model,
-fed by block runs at the same corner, and the register's rows from Icarus and
-the OpenROAD flow.
+the top level as schematics. signoff's table calls these figures "on the
+schematic", because part of the circuit is. f_k is of M1 as the schematic
+writes it, the same definition as the cascode's, biased at the operating
+point of the whole amplifier with the extracted core. The model rows come from
+the Python model, fed by block runs at the same corner, and the register's
+rows from Icarus and the OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21 with the picked code | at least 10 dB | 14.15 dB | tt | met |
-| S21 after trim less typical | within 1.5 dB | +0.57 dB | ff | met |
-| worst S11, 2.40 to 2.48 GHz | at most -7 dB | -16.6 dB | ff | met |
-| NF at 2.44 GHz with the picked code | at most 4.5 dB | 4.42 dB | ss (code 9) | met |
-| least k, 0.1 to 12 GHz, codes 0, 8, 15 | above 1 | 1.66 | ss_cold, code 15 | met |
+| S21 with the picked code | at least 10 dB | 14.13 dB | ss | met |
+| S21 after trim less typical | within 1.5 dB | +0.67 dB | ff | met |
+| worst S11, 2.40 to 2.48 GHz | at most -7 dB | -13.8 dB | ff | met |
+| NF at 2.44 GHz with the picked code | at most 4.5 dB | 4.47 dB | ss (code 8) | met |
+| least k, 0.1 to 12 GHz, codes 0, 8, 15 | above 1 | 2.28 | ff, code 15 | met |
 | greatest abs(delta), same | below 1 | 0.990 | ss, code 0 | met |
-| f_k of the bare M1 | at most 2.4 GHz | 2.30 GHz | tt | met |
-| test-pin gain less S21, -30 dBm | within 1 dB | +0.18 dB | ff at 27 C | met |
-| the same over 10 mismatch samples | within 1 dB | -0.022 dB | tt at 27 C | met |
-| supply power, code 8 | at most 15 mW | 14.73 mW | tt | met |
-| gain of the whole circuit from power-up, code 8 loaded by lna_ctrl, tt | at least 10 dB | 14.06 dB | tt | met |
-| the same at every corner | at least 10 dB | 13.92 dB | ss | met |
-| model S21 less transistors | within 0.5 dB | +0.0005 dB | ss_cold, ff | met |
+| f_k of the bare M1 | at most 2.4 GHz | 2.35 GHz | tt | met |
+| test-pin gain less S21, -30 dBm | within 1 dB | -0.059 dB | ss at 27 C | met |
+| the same over 10 mismatch samples | within 1 dB | -0.016 dB | tt at 27 C | met |
+| supply power, code 8 | at most 15 mW | 14.90 mW | tt | met |
+| gain of the whole circuit from power-up, code 8 loaded by lna_ctrl, tt | at least 10 dB | 14.16 dB | tt | met |
+| the same at every corner | at least 10 dB | 14.07 dB | ss | met |
+| model S21 less transistors | within 0.5 dB | -0.0009 dB | ss | met |
 | register bench failures | 0 | 0 | RTL and Yosys netlist | met |
 | outputs unknown after reset | 0 | 0 | RTL and Yosys netlist | met |
 | violations after detailed routing | 0 | 0 | flow | met |
 | setup slack, slow and fast, 5 % derate | at least 0 ns | 28.07 ns | slow | met |
 | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.101 ns | fast | met |
-| S21 at code 8, lna_core's own configuration | at least 10 dB | 14.03 dB | ss | met |
-| NF at tt (stretch) | at most 3 dB | 3.51 dB | tt | missed, gates nothing |
-| IIP3 of the model (stretch) | at least -10 dBm | +2.5 dBm | ss_cold | met |
+| S21 at code 8, lna_core's own configuration | at least 10 dB | 14.13 dB | ss | met |
+| NF at tt (stretch) | at most 3 dB | 3.50 dB | tt | missed, gates nothing |
+| IIP3 of the model (stretch) | at least -10 dBm | +3.0 dBm | ss_cold | met |
 
 lna_core's own configuration passes DRC (KLayout and Magic's full rules), LVS
 and extraction. All four planted faults are caught: the vcas bypass drawn 5 by
 5 um fails S21 at code 8, the replica drawn one finger short fails LVS, the
 dac's bits 2 and 3 drawn with each other's unit counts fail the model's trim
-step (0.99 to 1.34 dB), and a shift register that also shifts on the load edge
-fails the register bench.
+step, and a shift register that also shifts on the load edge fails the
+register bench.
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21 at code 8 before trim | at least 12.5 dB | 14.03 dB | ss | met |
-| NF at code 8 before trim | at most 4.5 dB | 4.46 dB | ss | met |
+| S21 at code 8 before trim | at least 12.5 dB | 14.13 dB | ss | met |
+| NF at code 8 before trim | at most 4.5 dB | 4.47 dB | ss | met |
 | NF with M1 as one instance (stretch) | at most 4.5 dB | 4.63 dB | ss | missed, a pessimistic bound |
-| largest trim step read by the procedure | at most 0.5 dB | 0.33 dB | ss | met |
-| vds of M1 at codes 0 and 15 | at least 0.35 V | 0.413 V | ss, code 15 | met |
-| the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.390 V | code 15 | met |
-| vdd less vg, vdd less vcas | at least 0.3 V | 0.794 V, 0.343 V | ss_cold | met |
+| worst S22, 2.40 to 2.48 GHz, codes 0, 8, 15 | at most -10 dB | -12.0 dB | ff, code 15 | met |
+| largest trim step read by the procedure | at most 0.5 dB | 0.29 dB | ss_cold | met |
+| read gain less S21 at the picked code, 27 C, 1.8 V | within 0.5 dB | -0.090 dB | ss | met |
+| test-pin gain less S21 with vdd stepped 2 mV between the reads | within 1 dB | +0.057 dB | tt at 27 C | met |
+| vds of M1 at codes 0 and 15 | at least 0.35 V | 0.410 V | ss, code 15 | met |
+| the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.387 V | code 15 | met |
+| vdd less vg, vdd less vcas | at least 0.3 V | 0.791 V, 0.343 V | ss_cold | met |
 | settling after the supply ramp | at most 680 ns | 246 ns | ss_cold | met |
 | code and test pins after lna_ctrl's frame of code 8 | code 8, test pins low | 8, none high | every corner | met |
-| gain change after a frame of code 15 | at least 0.5 dB | +0.73 dB | ff | met |
+| gain change after a frame of code 15 | at least 0.5 dB | +0.68 dB | ff | met |
 | code after a frame of code 15 | code 15 | 15 | every corner | met |
+| settling after the load edge of that frame | at most 500 ns | 444 ns | ss | met |
 | model NF less .noise | within 0.05 dB | +0.011 dB | ss | met |
-| largest step of the model's S21 | at most 0.5 dB | 0.34 dB | ss_cold | met |
+| largest step of the model's S21 | at most 0.5 dB | 0.30 dB | ss_cold | met |
+| model S21 less transistors at codes 3 and 12 | within 0.5 dB | -0.0008 dB | ss_cold | met |
 | S21 at code 8, 10 mismatch samples | at least 10 dB | 13.93 dB | tt | met |
-| mean less and plus 3 sigma of the same | 13.25 to 15.98 dB | 13.72 to 14.48 dB | tt | met |
-| smallest and largest dac step, 10 samples | 0.5 to 1.5 LSB | 0.85, 1.09 LSB | tt | met |
-| k and abs(delta) with test_en high, code 8 | above 1, below 1 | 2.16, 0.990 | ss_cold, ss | met |
+| mean less and plus 3 sigma of the same | 13.33 to 15.84 dB | 13.84 to 14.43 dB | tt | met |
+| smallest and largest dac step, 10 samples | 0.5 to 1.5 LSB | 0.85, 1.12 LSB | tt | met |
+| k and abs(delta) with test_en high, code 8 | above 1, below 1 | 2.54, 0.990 | ff, ss | met |
 | change of S21 with test_en high | within 0.2 dB | +0.002 dB | ss_cold | met |
-| f_k at every corner (stretch) | at most 2.4 GHz | 2.66 GHz | ff | missed, gates nothing |
+| f_k at every corner (stretch) | at most 2.4 GHz | 2.70 GHz | ff | missed, gates nothing |
+| supply power at tt, 10 mismatch samples (stretch) | at most 15 mW | 15.23 mW | tt | missed, 3 of 10 samples above |
 
-f_k of the bare M1 is held to 2.4 GHz at tt, where the specification states it.
-At ff (res low, -40 C) it reads 2.66 GHz, while the amplifier's least k there
-is above 2. The model's IIP3 keeps only the core's own third-order term, and
-two-tone transients at tt read 1.4 dB above it (the notes Model, section
-Third-order intercept).
+The trim procedure picks code 8 at tt, ss and ss_cold and code 11 at ff. f_k
+of the bare M1 is held to 2.4 GHz at tt, where the specification states it.
+At ff (res low, -40 C) it reads 2.70 GHz, while the amplifier's least k there
+is above 2. Supply power at tt is 14.90 mW on the nominal die and 14.08 to
+15.23 mW over 10 mismatch samples (sigma 0.34 mW). The specification bounds
+the typical die, and the NF rows cannot give up the current (datasheet,
+section Electrical characteristics). The model's IIP3 keeps only the core's
+own third-order term, and two-tone transients at tt read 1.4 dB above it (the
+notes Model, section Third-order intercept).
 
 ![S21, S11, k and abs(delta) at tt, code 8](doc/sparams_tt.png)
 
@@ -228,8 +237,8 @@ is then held over supply and temperature.
 
 The trim bench checks the reading against sp. At the picked code, the read
 gain less S21 from an sp run on the same process at 27 C and 1.8 V must lie
-within 0.5 dB at every corner (own row trim_read_error). At tt it is -0.068 dB
-at code 8, from the `make trim CORNER=tt` run timed under Use.
+within 0.5 dB at every corner (own row trim_read_error). In the CI run of the
+Results it lies between -0.090 dB (ss) and +0.044 dB (ff).
 
 ## Use
 
@@ -252,7 +261,7 @@ ff. Either check stops make with one line that names the wrong setting.
 | `make layout` | draws lna_core into `build/layout/lna_core.gds` | 0.5 s |
 | `make drc` | KLayout and Magic DRC of lna_core, one line of verdict | 9 s |
 | `make extract` | extracts lna_core for the benches and prints the LVS verdict | 6 s |
-| `make sparams` | S21, S11, k and abs(delta) at codes 0, 8 and 15 and over 10 mismatch samples, then NF | 31 s |
+| `make sparams` | S21, S11, S22, k and abs(delta) at codes 0, 8 and 15 and over 10 mismatch samples, then NF | 31 s |
 | `make detect` | test-pin gain against S21 at 27 C, nominal and 10 mismatch samples | 11 min 24 s |
 | `make trim` | the trim procedure, then S21, S11 and NF at the picked code | 9 min 1 s |
 | `make model` | the Python model of errors and noise against the transistors | 38 s |
@@ -263,9 +272,9 @@ ff. Either check stops make with one line that names the wrong setting.
 | `make tables` | the device tables in `tables/` | not timed |
 
 Each time was measured once, one target after another, with `time taskset
--c 0,1 make TARGET CORNER=tt` in a checkout of this revision with the layout
-drawn and extracted, on two cores of the 8-core machine while other
-simulations shared it. `make setup` was measured with
+-c 0,1 make TARGET CORNER=tt` in a checkout of the change that added these
+targets, before the core's last sizing, with the layout drawn and extracted,
+on two cores of the 8-core machine while other simulations shared it. `make setup` was measured with
 `PYTHON=venv/bin/python3` for a fresh virtual environment, so its time
 includes the download of every dependency. The benches that simulate draw the
 layout and install the package first if needed, and signoff extracts the core
@@ -287,13 +296,14 @@ follows `make test`, and without both runs it stops and asks for `make test`.
 ## Open items
 
 `signoff/pending`, which CI prints, is empty: every row, cell and fault of the
-specification is built and met. Three stretch rows are missed and gate
-nothing: NF at tt (3.51 dB against 3 dB), NF with M1 as one instance (4.63 dB
-at ss) and f_k at ff (2.66 GHz). The extraction carries no wiring resistance.
-The s and d paths are carried as the hand count of the layout notes (0.260
-and 0.373 ohm), and a scratch extraction with resistance reads 0.588 and
+specification is built and met. Four stretch rows are missed and gate
+nothing: NF at tt (3.50 dB against 3 dB), NF with M1 as one instance (4.63 dB
+at ss), f_k at ff (2.70 GHz) and supply power over 10 mismatch samples at tt
+(up to 15.23 mW). The extraction carries no wiring resistance. The s and d
+paths are carried as the hand count of the layout notes (0.260 and
+0.373 ohm), and a scratch extraction with resistance reads 0.588 and
 0.788 ohm, for NF at ss 0.11 dB higher (Layout, section Resistance
-cross-check).
+cross-check). The low-power and sleep modes of the plan are not built yet.
 The flow's own `make lvs` fails as installed on a cell of the platform's
 netlist, so the routed lna_ctrl is checked by the router's DRC count and by
 timing alone (the notes Place and route of lna_ctrl).

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from lna import detector, model, noise, stability
-from lna.bench import BIAS_AND_TRIM, NOISE_BODY, ROOT, corner_temp_c, deck, ngspice, run_folder, run_script
+from lna.bench import BIAS_AND_TRIM, NOISE_BODY, ROOT, SPARAMS_BODY, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
 from lna.printed import read_values, read_wrdata
 from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, TONE_DBM
@@ -224,14 +224,9 @@ print tone_off tone_on > detector.txt"""
 
 
 # the whole lna, the transistor figures the model is held to
-TWO_PORT = """vtest_en test_en 0 0
-vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
-
-
 def transistor_s21_db():
     control = f"sp lin 1 {model.F0_HZ:g} {model.F0_HZ:g}\nlet Rbase = 50\nwrs2p amplifier.s2p"
-    ngspice("amplifier_sp", deck("model: S21 of the whole lna at code 8", TWO_PORT, control))
+    ngspice("amplifier_sp", deck("model: S21 of the whole lna at code 8", SPARAMS_BODY, control))
     freq, s = stability.read_touchstone(run_folder() / "amplifier.s2p")
     model.frequency_index(freq)
     return 20 * np.log10(np.abs(s[0, 1, 0]))
@@ -242,7 +237,7 @@ def transistor_s21_codes_db():
     control = ["let Rbase = 50"]
     for code in CHECK_CODES:
         control += [f"alterparam code = {code}", "reset", f"sp lin 1 {model.F0_HZ:g} {model.F0_HZ:g}", f"wrs2p amplifier_code{code}.s2p"]
-    ngspice("amplifier_codes_sp", deck(f"model: S21 of the whole lna at codes {' and '.join(map(str, CHECK_CODES))}", TWO_PORT, "\n".join(control)))
+    ngspice("amplifier_codes_sp", deck(f"model: S21 of the whole lna at codes {' and '.join(map(str, CHECK_CODES))}", SPARAMS_BODY, "\n".join(control)))
     gains = {}
     for code in CHECK_CODES:
         freq, s = stability.read_touchstone(run_folder() / f"amplifier_code{code}.s2p")

@@ -2,7 +2,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 from lna import detector, noise, stability, trim
-from lna.bench import NOISE_BODY, corner_temp_c, deck, ngspice, run_folder, run_script
+from lna.bench import NOISE_BODY, SPARAMS_BODY, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
 from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, TONE_DBM
 
@@ -69,11 +69,8 @@ def readings():
 
 # the same sweep as the one that gave G_typ, so that S21 is read off it the same way
 def sparams(name, title, code, temp_c=None, vdd=None):
-    body = """vtest_en test_en 0 0
-vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
     control = f"sp lin 240 0.1e9 12e9\nlet Rbase = 50\nwrs2p {name}.s2p\nsp lin 17 2.40e9 2.48e9\nlet Rbase = 50\nwrs2p {name}_band.s2p"
-    ngspice(name, deck(title, body, control, code, temp_c=temp_c, vdd=vdd))
+    ngspice(name, deck(title, SPARAMS_BODY, control, code, temp_c=temp_c, vdd=vdd))
     in_band = stability.read_touchstone(run_folder() / f"{name}_band.s2p")
     return stability.summary(*stability.read_touchstone(run_folder() / f"{name}.s2p"), in_band=in_band)
 

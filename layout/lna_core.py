@@ -392,7 +392,6 @@ def pair_group(canvas, x, y, width, buses):
     # source strips down to s, drain strips up to d, both in li and first metal over the whole finger.
     # the s riser is 0.14 um wide only between the g1 stacks and widens below them, as far as the
     # drops of g2 or the tap strips beside the group allow
-    tie = snap(sum(buses["shield"]) / 2)
     for sx in at["s"]:
         strip_contacts(canvas, sx, y, top)
         inner = [d for d in at["d"] if abs(d - sx) < 1.2]
@@ -409,6 +408,7 @@ def pair_group(canvas, x, y, width, buses):
 
     # shields between each d strap and its s neighbours, tied to the taps beside the group
     # by one second-metal track across the middle of the row
+    tie = snap(sum(buses["shield"]) / 2)
     for xx in at["x"]:
         dx = min(at["d"], key=lambda d: abs(d - xx))
         side = 1 if dx > xx else -1

@@ -33,6 +33,11 @@ rsource src rfin 50
 rload rfout 0 50 noisy=0
 .options sparse"""
 
+# the lna between two 50 ohm ports for sp, with the test mode off
+SPARAMS_BODY = """vtest_en test_en 0 0
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
+
 
 def run_folder():
     return Path(os.environ["SIGNOFF_DIR"])

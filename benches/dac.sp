@@ -2,7 +2,7 @@
 
 .include ../spice/lna.sp
 .include ibias.sp
-.param code=8
+.param code=8 lp=0
 
 vdd vdd 0 {vdd}
 xibias ibias ibias_source
@@ -11,10 +11,11 @@ vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim3 trim3 0 {vdd*floor(code/8)}
 vtest_en test_en 0 0
+vlp lp 0 {vdd*lp}
 
 * m1's drain at the supply through a meter, the detector sinks off at vdd
 vdrain vdd d 0
-xcore vg vcas 0 d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdd vdd vdd 0 lna_core
+xcore vg vcas 0 d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdd vdd lp 0 pbias vdd 0 lna_core
 
 .control
 setplot new

@@ -2,7 +2,7 @@
 
 .include ../spice/lna.sp
 .include ibias.sp
-.param code=8 pin_dbm=-30 f0=2.44e9 vdd_step=0
+.param code=8 lp=0 sleep=0 pin_dbm=-30 f0=2.44e9 vdd_step=0
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 .csparam vdd_low={vdd} vdd_high={vdd+0.01}
 
@@ -14,6 +14,8 @@ vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim3 trim3 0 {vdd*floor(code/8)}
 vtest_en test_en 0 {vdd}
+vlp lp 0 {vdd*lp}
+vsleep sleep 0 {vdd*sleep}
 vsel0 test_sel0 0 0
 vsel1 test_sel1 0 0
 ratest atest 0 10meg
@@ -24,7 +26,7 @@ vtone src 0 dc 0 sin(0 {emf} {f0} 20n)
 rsource src rfin 50
 rload rfout 0 50
 
-xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
+xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lp sleep lna
 
 .options method=trap reltol=1e-5
 .save v(atest) v(rfout) v(xlna.vdet)

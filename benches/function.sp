@@ -3,18 +3,20 @@
 .include ../spice/lna.sp
 .include ibias.sp
 .include ctrl_tester.sp
-.param code=8 pin_dbm=-30 f0=2.44e9 stop=700n
+.param code=8 lp=0 sleep=0 pin_dbm=-30 f0=2.44e9 stop=700n
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 
 vdd vdd 0 pwl(0 0 100n {vdd})
 xibias ibias ibias_source
+vlp lp 0 {vdd*lp}
+vsleep sleep 0 {vdd*sleep}
 ratest atest 0 10meg
 catest atest 0 5p
 
 vtone src 0 dc 0 sin(0 {emf} {f0} 0)
 rsource src rfin 50
 rload rfout 0 50
-xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
+xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lp sleep lna
 
 .csparam emf_v={emf} f0_hz={f0} stop_s={stop} vdd_v={vdd}
 .save v(rfout) v(src) i(vdd) v(xlna.vcas) v(xlna.vg) v(xlna.d)

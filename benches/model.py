@@ -53,7 +53,7 @@ def core_body(parts, ld_series_ohm, ls_series_ohm, ports):
     # the wiring carries the bias only, behind the chokes
     wiring = "\n".join((instance_line(parts["rwire_s"], {"sl": "sourcewire"}), instance_line(parts["rwire_d"], {"dl": "drainwire"})))
     return f"""vtest_en test_en 0 0
-xcore g1 g2 s d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdd vdd vdd 0 lna_core
+xcore g1 g2 s d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdd vdd 0 0 pbias vdd 0 lna_core
 {gate_network}
 {wiring}
 vsweep gatefeed vg dc 0
@@ -210,9 +210,9 @@ def passives(parts, vg):
 # the detector and its reference at the procedure's 27 C and 1.8 V and in its windows, the rest of lna_core biasing them
 def detector_deck(peak_v):
     body = f"""vtest_en test_en 0 {{vdd}}
-xcore vg vcas 0 vdd x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdet vref vdd 0 lna_core
+xcore vg vcas 0 vdd x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdet vref 0 0 pbias vdd 0 lna_core
 xdet rfout vb vdet vdd 0 lna_det
-xdetref test_en ibias vb vref vdd 0 lna_detref
+xdetref test_en pbias vb vref vdd 0 lna_detref
 vtone rfout 0 dc 0 sin(0 {peak_v:.6g} {model.F0_HZ:g} 20n)
 .options method=trap reltol=1e-5
 .save v(vdet)"""

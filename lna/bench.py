@@ -20,9 +20,11 @@ vtrim3 trim3 0 {vdd*floor(code/8)}
 """
 STIMULUS = BIAS_AND_TRIM + """vsel0 test_sel0 0 {vdd*sel0}
 vsel1 test_sel1 0 0
+vlp lp 0 {vdd*lp}
+vsleep sleep 0 0
 ratest atest 0 10meg
 catest atest 0 5p
-xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lna
+xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lp sleep lna
 """
 
 # the lna between a 50 ohm source and a noiseless 50 ohm load for .noise, which
@@ -47,7 +49,7 @@ def corner_temp_c():
     return float(os.environ["SIGNOFF_TEMP"])
 
 
-def deck(title, body, control, code=8, cells=None, temp_c=None, vdd=None, stimulus=STIMULUS):
+def deck(title, body, control, code=8, cells=None, temp_c=None, vdd=None, stimulus=STIMULUS, lp=0):
     """A deck of the whole lna: signoff's header, the cells (signoff's netlist unless given), the top level.
 
     A block bench passes BIAS_AND_TRIM as the stimulus and places its blocks in the body.
@@ -59,7 +61,7 @@ def deck(title, body, control, code=8, cells=None, temp_c=None, vdd=None, stimul
         lines.append(f".temp {temp_c:g}")
     if vdd is not None:
         lines.append(f".param vdd={vdd:g}")
-    lines += [f".param code={code} sel0=0", "vdd vdd 0 {vdd}", stimulus, body, ".control", control, ".endc", ".end", ""]
+    lines += [f".param code={code} sel0=0 lp={lp}", "vdd vdd 0 {vdd}", stimulus, body, ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,10 +1,24 @@
-* lna_bias: ibias mirror, wide-swing replica, vcas branch, detector sinks
+* lna_bias: ibias mirror with its sleep switch and low-power units, wide-swing
+* replica, vcas branch, detector sinks, sleep pull-downs
 
-.subckt lna_bias ibias vg vcas idet idetref test_en vdd vss
+.subckt lna_bias ibias pbias vg vcas idet idetref test_en lp sleep vdd vss
+
+* sleep switch from the ibias pin to the mirror's diode. The pin sits 0.37 to
+* 0.9 V over vss, so an nmos with vdd on its gate passes 23 uA with under
+* 30 mV across it
+xnsl ibias sleep_b pbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up of the mirror's gate in sleep, which turns every pmos source off;
+* minimum width, since it only charges the gates
+xpup pbias sleep_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ibias input, six pmos units of 4/1 um. Every pmos current leg of the
 * bias and the dac is a whole number of these units
-xp0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xp0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* low power: six more units switched into the diode, so every mirrored
+* current halves and the code keeps its meaning. the switch carries 10 uA
+* with a few mV across it, in the units' drains so their vsg is the diode's
+xp0lp nlp pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xplp pbias lp_b nlp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica of the cascode pair at 1:36 (2 fingers of 12.865 um each), fed by
 * the dac at vg. m1r's gate is tied to m2r's drain, so vds of m1r is set
@@ -21,13 +35,13 @@ xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=25.73 nf=2 ad=3.7309 as
 * at 1.62 V, -40 C. The branch's 29 units also charge the vcas bypass at
 * power-up before the replica can hold vg, which 15 units did too slowly at
 * ss, -40 C
-xpc vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=116 nf=29 ad=17.4 as=17.4 pd=128.7 ps=128.7
+xpc vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=116 nf=29 ad=17.4 as=17.4 pd=128.7 ps=128.7
 xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=104 nf=8 ad=15.08 as=18.85 pd=106.3 ps=132.9
 xrc xc xk vss sky130_fd_pr__res_high_po w=2.85 l=1.01
 xmk xk xk vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
 * detector bias: 10 uA into an nmos diode, mirrored into one sink per follower
-xpd nd0 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpd nd0 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpden nd test_en_b nd0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmndoff nd test_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,5 +53,17 @@ xmsw2 idetref test_en ns2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as
 * test_en inverter
 xpi test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* sleep pull-downs: vg and vcas at vss turn m1, m2 and the replica off. 1 um
+* empties the 5 pF bypass and, through the start-up switch, cin in about 1 us,
+* and leaks well under a nanoampere into the awake bias
+xnpg vg sleep vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpc vcas sleep vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sleep and lp inverters, as for test_en
+xpis sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnis sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpil lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnil lp_b lp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends lna_bias

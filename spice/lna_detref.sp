@@ -1,6 +1,6 @@
 * detector reference and follower bias
 
-.subckt lna_detref test_en ibias vb vref vdd vss
+.subckt lna_detref test_en pbias vb vref vdd vss
 
 * enable inverter, minimum size because it only drives two small gates
 Xminvn test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -11,12 +11,13 @@ Xminvp test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0
 * vb is the replica's vgs over an ibias-derived current in a kit resistor, not a share of the supply,
 * so the follower sources move with vdd only through the followers' own output conductance
 
-* source, three ibias units as for the detector sinks, 9.7 uA at 27 C
-Xmsrc src ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* source, three units on the mirror's gate as for the detector sinks, 9.7 uA at 27 C;
+* off in sleep with the mirror, whatever test_en
+Xmsrc src pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * cascode, the source's width at minimum length, so its vsg sits 0.22 to 0.35 V under the
 * mirror diode's and leaves the source saturated
-Xmcas cas ibias src vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xmcas cas pbias src vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * header, 4 um drops under 60 mV at 27 C and leaks well under a nanoampere when off
 Xmhead vb test_en_b cas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -13,7 +13,7 @@ r1 m b {6.2832*2.44e9*lval/q}
 xr a b sky130_fd_pr__res_generic_po w=10 l=4.398
 .ends lna_gate_m1
 
-.subckt lna vdd vss rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest
+.subckt lna vdd vss rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lp sleep
 
 * input match: cin, lg and ls resonate the 1.2 pF gate of m1 near 2.44 GHz,
 * and ls with the device's wT brings the real part of the loop near 50 ohm.
@@ -52,11 +52,11 @@ rwire_d dl d sky130_fd_pr__res_generic_m1 w=10 l=29.84
 
 * x, the cascode's middle node, is a port of the core only so that the
 * benches can read vds of m1 on the extracted core
-xcore g1 g2 s d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdet vref vdd vss lna_core
+xcore g1 g2 s d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdet vref lp sleep pbias vdd vss lna_core
 xdet rfout vb vdet vdd vss lna_det
-xdetref test_en ibias vb vref vdd vss lna_detref
+xdetref test_en pbias vb vref vdd vss lna_detref
 xmux vdet vref vg vcas test_en test_sel0 test_sel1 atest vdd vss lna_mux
-xstart vg n2 vdd vss lna_startup
+xstart vg n2 sleep vdd vss lna_startup
 
 * estimated wire loads
 cwrfin rfin vss 20f

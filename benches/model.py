@@ -53,7 +53,8 @@ def core_body(parts, ld_series_ohm, ls_series_ohm, ports):
     # the wiring carries the bias only, behind the chokes
     wiring = "\n".join((instance_line(parts["rwire_s"], {"sl": "sourcewire"}), instance_line(parts["rwire_d"], {"dl": "drainwire"})))
     return f"""vtest_en test_en 0 0
-xcore g1 g2 s d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdd vdd 0 0 pbias vdd 0 lna_core
+vlp lp 0 {{vdd*lp}}
+xcore g1 g2 s d x vg vcas ibias trim0 trim1 trim2 trim3 test_en vdd vdd lp 0 pbias vdd 0 lna_core
 {gate_network}
 {wiring}
 vsweep gatefeed vg dc 0
@@ -78,7 +79,14 @@ def core_deck(parts, ld_series_ohm, ls_series_ohm):
         control.append(f'echo "code {code} $&current_ua $&vg_mv"')
         if code in FIT_CODES:
             control += [f"sp lin {POINTS} {START_HZ:g} {STOP_HZ:g}", f"wrdata core{code}.txt {admittances((1, 2, 3))}"]
-    control += [f"alterparam code = {NOMINAL_CODE}", "reset"]
+    # low power, the same codes with lp high
+    control.append("alterparam lp = 1")
+    for code in CODES:
+        control += [f"alterparam code = {code}", "reset", "op", "let current_ua = i(vmeter)*1e6"]
+        control.append(f'echo "lp code {code} $&current_ua"')
+        if code in FIT_CODES:
+            control += [f"sp lin {POINTS} {START_HZ:g} {STOP_HZ:g}", f"wrdata core{code}_lp.txt {admittances((1, 2, 3))}"]
+    control += ["alterparam lp = 0", f"alterparam code = {NOMINAL_CODE}", "reset"]
     control += [f"dc vsweep {-SWEEP_V:g} {SWEEP_V:g} {SWEEP_STEP_V:g}", "wrdata transfer.txt i(vmeter) v(s)"]
     return block_deck("model: lna_core's three-port, trim currents and transfer curve", body, "\n".join(control))
 
@@ -91,14 +99,23 @@ def core_figures(log):
     currents = np.array([float(row[1]) * 1e-6 for row in rows])
     vg = float(rows[NOMINAL_CODE][2]) * 1e-3
 
+    lp_rows = re.findall(r"(?m)^lp code (\d+) (\S+)$", log)
+    if sorted(int(row[0]) for row in lp_rows) != list(CODES):
+        raise MeasurementError(f"the core deck gave low-power currents for codes {[row[0] for row in lp_rows]}, not one for each of 0 to 15")
+    lp_rows.sort(key=lambda row: int(row[0]))
+    lp_currents = np.array([float(row[1]) * 1e-6 for row in lp_rows])
+
     folder = run_folder()
-    three_ports = {}
-    for code in FIT_CODES:
-        path = folder / f"core{code}.txt"
+
+    def three_port(name):
+        path = folder / name
         vectors = read_wrdata(path)
         if len(vectors["scale"]) != POINTS:
             raise MeasurementError(f"{path}: {len(vectors['scale'])} frequencies, the sweep has {POINTS}")
-        three_ports[code] = (vectors["scale"], model.port_matrix(vectors, (1, 2, 3), "y", path))
+        return vectors["scale"], model.port_matrix(vectors, (1, 2, 3), "y", path)
+
+    three_ports = {code: three_port(f"core{code}.txt") for code in FIT_CODES}
+    lp_three_ports = {code: three_port(f"core{code}_lp.txt") for code in FIT_CODES}
 
     transfer = read_wrdata(folder / "transfer.txt")
     for name in ("i(vmeter)", "v(s)"):
@@ -108,7 +125,7 @@ def core_figures(log):
     # the gate-source voltage, as the source moves a little on the resistance of ls and its wiring
     source = transfer["v(s)"]
     gate_source = transfer["scale"] - (source - np.interp(0, transfer["scale"], source))
-    return currents, vg, three_ports, gate_source, transfer["i(vmeter)"]
+    return currents, vg, three_ports, gate_source, transfer["i(vmeter)"], lp_currents, lp_three_ports
 
 
 # the short-circuit noise of the three ports by .noise, since sp leaves out the
@@ -170,7 +187,7 @@ def passives_deck(parts, names, vg, output):
     lines, ports, number = [f"vbias vg 0 {vg:.6g}"], {}, 0
     for name in names:
         found = parts[name]
-        nets = {"vss": "0", "vdd": "vdd", "vg": "vg", "vb": "0"}
+        nets = {"vss": "0", "vdd": "vdd", "vg": "vg", "vb": "0", "sleep": "0"}
         ports[name] = []
         for net in model.PARTS[name][1]:
             number += 1
@@ -237,10 +254,12 @@ def transistor_s21_codes_db():
     control = ["let Rbase = 50"]
     for code in CHECK_CODES:
         control += [f"alterparam code = {code}", "reset", f"sp lin 1 {model.F0_HZ:g} {model.F0_HZ:g}", f"wrs2p amplifier_code{code}.s2p"]
-    ngspice("amplifier_codes_sp", deck(f"model: S21 of the whole lna at codes {' and '.join(map(str, CHECK_CODES))}", SPARAMS_BODY, "\n".join(control)))
+    control += [f"alterparam code = {NOMINAL_CODE}", "alterparam lp = 1", "reset", f"sp lin 1 {model.F0_HZ:g} {model.F0_HZ:g}", "wrs2p amplifier_lp.s2p"]
+    title = f"model: S21 of the whole lna at codes {' and '.join(map(str, CHECK_CODES))}, and at code {NOMINAL_CODE} in low power"
+    ngspice("amplifier_codes_sp", deck(title, SPARAMS_BODY, "\n".join(control)))
     gains = {}
-    for code in CHECK_CODES:
-        freq, s = stability.read_touchstone(run_folder() / f"amplifier_code{code}.s2p")
+    for code, name in [*((code, f"amplifier_code{code}.s2p") for code in CHECK_CODES), ("lp", "amplifier_lp.s2p")]:
+        freq, s = stability.read_touchstone(run_folder() / name)
         model.frequency_index(freq)
         gains[code] = 20 * np.log10(np.abs(s[0, 1, 0]))
     return gains
@@ -271,7 +290,7 @@ def model_figures():
 
     ngspice("core", core_deck(parts, ld_series, ls_series))
     log = (run_folder() / "core.log").read_text()
-    currents, vg, three_ports, sweep_v, sweep_a = core_figures(log)
+    currents, vg, three_ports, sweep_v, sweep_a, lp_currents, lp_three_ports = core_figures(log)
     text, henry = core_noise_deck(parts, ld_series, ls_series)
     ngspice("core_noise", text)
     correlations = core_noise(henry)
@@ -301,6 +320,12 @@ def model_figures():
     s21_codes = [lna.s21_db() for lna in by_code]
     nf_codes = [lna.nf_db() for lna in by_code]
 
+    # low power, S21 only: the core's noise is fitted in high sensitivity alone, so the
+    # code-8 correlation stands in and no noise figure is read off these
+    lp_fit_currents = [lp_currents[code] for code in FIT_CODES]
+    lp_fit_y = [lp_three_ports[code][1][f0] for code in FIT_CODES]
+    lp_s21_codes = [lna_at(f0, model.at_current(lp_fit_currents, lp_fit_y, current), core_cy[f0]).s21_db() for current in lp_currents]
+
     # third order, about the operating point
     _, a1, _, a3 = model.cubic(sweep_v, sweep_a)
     gate_peak = model.gate_iip3_v(a1, a3)
@@ -318,6 +343,9 @@ def model_figures():
         "nf_error_db": nf_db - nf_transistor_db,
         "step_max_db": model.largest_step(s21_codes),
         "m1_code8_ma": currents[NOMINAL_CODE] * 1e3,
+        "lp_s21_db": lp_s21_codes[NOMINAL_CODE],
+        "lp_step_max_db": model.largest_step(lp_s21_codes),
+        "lp_m1_code8_ma": lp_currents[NOMINAL_CODE] * 1e3,
         "gate_iip3_mv": gate_peak * 1e3,
         "iip3_dbm": iip3_dbm,
     }
@@ -332,6 +360,8 @@ def model_figures():
         "m1_current_ma": list(currents * 1e3),
         "s21_code_db": s21_codes,
         "nf_code_db": nf_codes,
+        "lp_m1_current_ma": list(lp_currents * 1e3),
+        "lp_s21_code_db": lp_s21_codes,
         "pin_dbm": list(PIN_DBM),
         "fundamental_dbm": list(PIN_DBM + s21_db),
         "third_order_dbm": list(3 * PIN_DBM - 2 * iip3_dbm + s21_db),
@@ -358,6 +388,8 @@ def main():
         figures[f"s21_code{code}_error_db"] = error
         errors.append(error)
     figures["s21_interpolated_error_db"] = model.worst_error(errors)
+    figures["lp_s21_transistor_db"] = transistor_db["lp"]
+    figures["lp_s21_error_db"] = figures["lp_s21_db"] - transistor_db["lp"]
     figures["detector_shift_mv"] = shift * 1e3
 
     for name, value in figures.items():

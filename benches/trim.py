@@ -68,17 +68,17 @@ def readings():
 
 
 # the same sweep as the one that gave G_typ, so that S21 is read off it the same way
-def sparams(name, title, code, temp_c=None, vdd=None):
+def sparams(name, title, code, temp_c=None, vdd=None, lp=0):
     control = f"sp lin 240 0.1e9 12e9\nlet Rbase = 50\nwrs2p {name}.s2p\nsp lin 17 2.40e9 2.48e9\nlet Rbase = 50\nwrs2p {name}_band.s2p"
-    ngspice(name, deck(title, SPARAMS_BODY, control, code, temp_c=temp_c, vdd=vdd))
+    ngspice(name, deck(title, SPARAMS_BODY, control, code, temp_c=temp_c, vdd=vdd, lp=lp))
     in_band = stability.read_touchstone(run_folder() / f"{name}_band.s2p")
     return stability.summary(*stability.read_touchstone(run_folder() / f"{name}.s2p"), in_band=in_band)
 
 
-def noise_figure(code):
-    control = "noise v(rfout) vsource lin 1 2.44e9 2.44e9 1\nprint onoise_spectrum onoise_rsource > noise.txt"
-    ngspice("noise", deck("noise figure with the picked code", NOISE_BODY, control, code))
-    return noise.noise_figure_db(*noise.read_densities(run_folder() / "noise.txt"), corner_temp_c())
+def noise_figure(name, title, code, lp=0):
+    control = f"noise v(rfout) vsource lin 1 2.44e9 2.44e9 1\nprint onoise_spectrum onoise_rsource > {name}.txt"
+    ngspice(name, deck(title, NOISE_BODY, control, code, lp=lp))
+    return noise.noise_figure_db(*noise.read_densities(run_folder() / f"{name}.txt"), corner_temp_c())
 
 
 def main():
@@ -97,14 +97,17 @@ def main():
         print(f"read_gain_code{code}_db = {gain:.4f}")
     print(f"step_max_db = {result.largest_step_db:.4f}")
 
-    # picked code at the corner, and at the procedure's temperature and supply on the corner's process
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # picked code at the corner, at the procedure's temperature and supply on the corner's process, and in low power
+    with ThreadPoolExecutor(max_workers=5) as pool:
         trimmed = pool.submit(sparams, "trimmed", "s-parameters with the picked code", result.code)
         procedure = pool.submit(
             sparams, "procedure_sp", "s-parameters with the picked code at 27 C and 1.8 V", result.code, PROCEDURE_TEMP_C, PROCEDURE_VDD
         )
-        noise_run = pool.submit(noise_figure, result.code)
+        noise_run = pool.submit(noise_figure, "noise", "noise figure with the picked code", result.code)
+        low_power = pool.submit(sparams, "low_power", "s-parameters with the picked code in low power", result.code, lp=1)
+        low_power_noise = pool.submit(noise_figure, "low_power_noise", "noise figure with the picked code in low power", result.code, lp=1)
         figures, procedure_sp, nf_db = trimmed.result(), procedure.result(), noise_run.result()
+        low_power_sp, lp_nf_db = low_power.result(), low_power_noise.result()
 
     print(f"code = {result.code}")
     print(f"s21_db = {figures['s21_db']:.4f}")
@@ -113,6 +116,11 @@ def main():
     print(f"nf_db = {nf_db:.4f}")
     print(f"s21_procedure_db = {procedure_sp['s21_db']:.4f}")
     print(f"read_error_db = {result.gain_db - procedure_sp['s21_db']:.4f}")
+    print(f"lp_s21_db = {low_power_sp['s21_db']:.4f}")
+    print(f"lp_s11_max_db = {low_power_sp['s11_max_db']:.4f}")
+    print(f"lp_k_min = {low_power_sp['k_min']:.4f}")
+    print(f"lp_delta_max = {low_power_sp['delta_max']:.4f}")
+    print(f"lp_nf_db = {lp_nf_db:.4f}")
     return 0
 
 

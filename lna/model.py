@@ -386,7 +386,7 @@ PARTS = {
     "xcin": (("rfin", "n1"), ("rfin", "n1")),
     "xlg": (("n1", "n2"), ()),
     "xrb": (("vg", "n2", "vss"), ("n2",)),
-    "xstart": (("vg", "n2", "vdd", "vss"), ("n2",)),
+    "xstart": (("vg", "n2", "sleep", "vdd", "vss"), ("n2",)),
     "cwn2": (("n2", "vss"), ()),
     "xrg": (("n2", "g1"), ("n2", "g1")),
     "rwire_s": (("s", "sl"), ("s", "sl")),

@@ -203,6 +203,28 @@ def mos(canvas, x, y, fingers, width, length, kind, heads, lvt=False, bars=True,
     return device
 
 
+UNITS = {}
+HEAD_CODES = {"top": "t", "bottom": "b", "both": "2"}
+
+
+def placed_mos(canvas, x, y, fingers, width, length, kind, heads, lvt=False, bars=True):
+    """mos() drawn once for each geometry as a cell of its own, placed by reference at (x, y)."""
+    heads = [heads] * fingers if isinstance(heads, str) else list(heads)
+    size = f"{fingers}x{width:g}x{length:g}".replace(".", "p")
+    ends = "".join(HEAD_CODES[end] for end in heads)
+    name = "_".join(["lna_core", f"{kind}mos", size, ends[0] if len(set(ends)) == 1 else ends]
+                    + (["lvt"] if lvt else []) + ([] if bars else ["open"]))
+    if name not in UNITS:
+        unit = Canvas(name)
+        UNITS[name] = (unit.cell, mos(unit, 0, 0, fingers, width, length, kind, heads, lvt=lvt, bars=bars))
+    cell, template = UNITS[name]
+    x, y = snap(x), snap(y)
+    canvas.cell.add(gdstk.Reference(cell, (x, y)))
+    device = Device(x, y, fingers, width, length)
+    device.bars = {end: (left + x, right + x, low + y, high + y) for end, (left, right, low, high) in template.bars.items()}
+    return device
+
+
 def tap(canvas, x0, y0, x1, y1, kind, metal=True):
     """A substrate (kind p) or well (kind n) tap strip with its contacts."""
     canvas.box(TAP, x0, y0, x1, y1)
@@ -706,7 +728,7 @@ def device_row(canvas, x, y, corridor, risers, starts):
         else:
             _, kind, fingers, width, length, nets, gate, lvt = item
             x += 0.35
-            device = mos(canvas, x, y, fingers, width, length, kind, "top", lvt=lvt)
+            device = placed_mos(canvas, x, y, fingers, width, length, kind, "top", lvt=lvt)
             left, right, low, high = device.bars["top"]
             pin_x = x - 0.35
             canvas.box(LI, pin_x - 0.13, low, left + 0.1, high)
@@ -784,7 +806,7 @@ def pmos_array(canvas, x, y, main):
             inner = row is not None and 0 < island < islands - 1
             slot_nets = [pattern[(row, 2 * (island - 1) + side)] if inner else None for side in (0, 1)]
             heads = ["top" if net else "bottom" for net in slot_nets]
-            device = mos(canvas, ix, diff_y, 2, 4.0, 1.0, "p", heads, bars=False)
+            device = placed_mos(canvas, ix, diff_y, 2, 4.0, 1.0, "p", heads, bars=False)
             drains = (device.strips[0], device.strips[2])
             for sx, net in [(device.strips[1], None), *zip(drains, slot_nets)]:
                 if net:
@@ -818,7 +840,7 @@ def main():
     pmos_array(canvas, ARRAY_X, main_channel.top + 0.8, main_channel)
     main_channel.draw(PORTS)
     library = gdstk.Library("lna_core", unit=1e-6, precision=1e-9)
-    library.add(canvas.cell)
+    library.add(canvas.cell, *canvas.cell.dependencies(True))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)
 

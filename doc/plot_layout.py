@@ -45,7 +45,8 @@ def draw(axes, cell, window, labels):
 
 
 def main(source, target):
-    cell = gdstk.read_gds(source).top_level()[0]
+    # the devices of the bias row and the array are cells of their own, placed by reference
+    cell = gdstk.read_gds(source).top_level()[0].flatten()
     (x0, y0), (x1, y1) = cell.bounding_box()
     whole = (x0 - 1, y0 - 1, x1 + 1, y1 + 1)
     figure, (left, right) = plt.subplots(1, 2, figsize=(10.0, 5.4), width_ratios=[1.2, 1.0])

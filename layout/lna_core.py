@@ -664,17 +664,26 @@ ROW = [
     ("xms1", "n", 2, 4.0, 2.0, ["vss", "ns1", "vss"], "nd", False),
     ("xmsw1", "n", 1, 4.0, 0.15, ["ns1", "idet"], "test_en", False),
     ("tap", "p", 4.0),
+    ("xnpg", "n", 1, 1.0, 0.15, ["vg", "vss"], "sleep", False),
+    ("xnpc", "n", 1, 1.0, 0.15, ["vcas", "vss"], "sleep", False),
     ("corridor",),
     ("xms2", "n", 2, 4.0, 2.0, ["vss", "ns2", "vss"], "nd", False),
     ("xmsw2", "n", 1, 4.0, 0.15, ["ns2", "idetref"], "test_en", False),
     ("xni", "n", 1, 0.5, 0.15, ["test_en_b", "vss"], "test_en", False),
+    ("xnis", "n", 1, 0.5, 0.15, ["sleep_b", "vss"], "sleep", False),
+    ("xnil", "n", 1, 0.5, 0.15, ["lp_b", "vss"], "lp", False),
+    ("xnsl", "n", 1, 2.0, 0.15, ["ibias", "pbias"], "sleep_b", False),
     ("tap", "p", 4.0),
     *[(f"xni{bit}", "n", 1, 0.5, 0.15, [f"b{bit}", "vss"], f"trim{bit}", False) for bit in range(4)],
     ("tap", "p", 4.0),
     ("well",),
     ("tap", "n", 4.0),
     ("xpi", "p", 1, 1.0, 0.15, ["test_en_b", "vdd"], "test_en", False),
+    ("xpis", "p", 1, 1.0, 0.15, ["sleep_b", "vdd"], "sleep", False),
+    ("xpil", "p", 1, 1.0, 0.15, ["lp_b", "vdd"], "lp", False),
     *[(f"xpi{bit}", "p", 1, 1.0, 0.15, [f"b{bit}", "vdd"], f"trim{bit}", False) for bit in range(4)],
+    ("xpup", "p", 1, 1.0, 0.15, ["pbias", "vdd"], "sleep_b", False),
+    ("xplp", "p", 1, 2.0, 0.15, ["nlp", "pbias"], "lp_b", False),
     ("xpden", "p", 1, 2.0, 0.15, ["nd", "nd0"], "test_en_b", False),
     ("xps0", "p", 1, 2.0, 0.15, ["vg", "n0"], "b0", False),
     ("xps1", "p", 1, 4.0, 0.15, ["vg", "n1"], "b1", False),
@@ -687,10 +696,11 @@ ROW = [
 # main channel tracks, bottom up; the array's nets lie on top, where its pins come down
 MAIN_TRACKS = [
     ["vss"], ["xc", "ns1", "ns2"], ["xk", "idet", "idetref"], ["nd"], ["test_en"], ["test_en_b"],
+    ["sleep"], ["sleep_b"], ["lp"], ["lp_b"], ["ibias"],
     ["trim0"], ["trim1"], ["trim2"], ["trim3"], ["b0"], ["b1"], ["b2"], ["b3"],
-    ["vdd"], ["vcas"], ["vg"], ["n0"], ["n1"], ["n2"], ["n3"], ["nd0"], ["ibias"],
+    ["vdd"], ["vcas"], ["vg"], ["n0"], ["n1"], ["n2"], ["n3"], ["nd0"], ["nlp"], ["pbias"],
 ]
-PORTS = ["vss", "vdd", "vg", "vcas", "ibias", "trim0", "trim1", "trim2", "trim3", "test_en", "idet", "idetref"]
+PORTS = ["vss", "vdd", "vg", "vcas", "ibias", "pbias", "trim0", "trim1", "trim2", "trim3", "test_en", "idet", "idetref", "lp", "sleep"]
 
 # left ends of the device row and of the pmos array
 ROW_X = -10.5
@@ -749,9 +759,9 @@ def device_row(canvas, x, y, corridor, risers, starts):
     return channel
 
 
-ARRAY = [("n0", 3), ("n1", 6), ("n2", 12), ("n3", 24), ("vg", 45), ("ibias", 6), ("vcas", 29), ("nd0", 3)]
+ARRAY = [("n0", 3), ("n1", 6), ("n2", 12), ("n3", 24), ("vg", 45), ("pbias", 6), ("nlp", 6), ("vcas", 29), ("nd0", 3)]
 ARRAY_ROWS = 5
-ARRAY_ISLANDS = 13
+ARRAY_ISLANDS = 14
 ISLAND = 3 * STRIP + 2 * 1.0
 ISLAND_PITCH = ISLAND + DIFF_SPACE
 
@@ -815,8 +825,8 @@ def pmos_array(canvas, x, y, main):
                     canvas.box(LI, sx - CUT / 2, diff_y - 0.3, sx + CUT / 2, diff_y + 0.2)
                     canvas.box(MET1, sx - STRIP_METAL / 2, rail + 0.2, sx + STRIP_METAL / 2, diff_y + 0.5)
         if row_nets:
-            canvas.box(LI, x, diff_top + 0.16, vertical["ibias"] + 0.13, diff_top + 0.49)
-            canvas.centered(MCON, vertical["ibias"], diff_top + 0.325, CUT, CUT)
+            canvas.box(LI, x, diff_top + 0.16, vertical["pbias"] + 0.13, diff_top + 0.49)
+            canvas.centered(MCON, vertical["pbias"], diff_top + 0.325, CUT, CUT)
             for net in row_nets:
                 canvas.via1(vertical[net], channel.y[net])
                 channel.extend(net, vertical[net])

@@ -12,7 +12,7 @@ of ``spice/lna_top.sp`` (inductors, Rg, Rg2, Cin, Cout, the vcas bypass) are
 not drawn, and the detector, its reference, the test mux and the start-up
 switch stay schematics.
 
-The cell is 105 um by 114 um (11947 um\ :sup:`2`). The cascode sits at the
+The cell is 119 um by 120 um (14378 um\ :sup:`2`). The cascode sits at the
 bottom in one row of shared diffusion, the bias and switch devices in one row
 above it, the main routing channel above that row, and the pmos unit array at
 the top.
@@ -51,15 +51,26 @@ two xr strips carry one licon each at their lower end and are joined in li
 below the row.
 
 The bias and switch devices stand in one row, left to right: xmk, xrc, xm2c,
-the first detector sink xmnd with xmndoff, xms1 and xmsw1, a corridor for the
-replica's vg, vcas and vss risers, xms2 and xmsw2, the inverters, and in an
-n-well of their own the pmos inverters, xpden and the dac switches. Substrate
-taps stand between the nmos devices. Every terminal rises in first metal to
-its own second-metal track in the channel above the row. xrc is a
-res_high_po of 2.85 um by 1.01 um with four contact slots at each end.
+the first detector sink xmnd with xmndoff, xms1 and xmsw1, the sleep
+pull-downs xnpg and xnpc, a corridor for the replica's vg, vcas and vss
+risers, xms2 and xmsw2, the nmos inverters (test_en, sleep, lp), the sleep
+switch xnsl, the dac's nmos inverters, and in an n-well of their own the pmos
+inverters of test_en, sleep and lp, those of the dac, the pull-up xpup, the
+low-power switch xplp, xpden and the dac switches. xnpg and xnpc stand beside
+the corridor, where the vg and vcas risers pass. Substrate taps stand between
+the nmos devices. Every terminal rises in first metal to its own second-metal
+track in the channel above the row. xrc is a res_high_po of 2.85 um by
+1.01 um with four contact slots at each end. Each device geometry of the row
+is one cell placed by reference, so the two sleep pull-downs, the inverters
+and the dac switches of one size share a cell.
 
-The pmos units of 4/1 um of the dac and of the bias (the ibias input, the
-vcas branch and the detector bias) form one array in one n-well.
+The ibias pin reaches only the drain of xnsl. The mirror's diode and the gate
+of every pmos unit are the net pbias, which is a port of lna_core as well,
+because lna_detref takes its bias from it at the level above.
+
+The pmos units of 4/1 um of the dac and of the bias (the mirror's diode, its
+low-power units, the vcas branch and the detector bias) form one array in one
+n-well.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +84,11 @@ vcas branch and the detector bias) form one array in one n-well.
    * - dac bits 0 to 3
      - n0 to n3
      - 3, 6, 12, 24
-   * - ibias input
-     - ibias
+   * - mirror's diode
+     - pbias
+     - 6
+   * - low-power units, switched into the diode by xplp
+     - nlp
      - 6
    * - vcas branch
      - vcas
@@ -84,14 +98,18 @@ vcas branch and the detector bias) form one array in one n-well.
      - 3
    * - dummies
      - vdd
-     - 2 in the array, plus the edges
+     - 6 in the array, plus the edges
 
-The array has five rows of 13 islands. An island holds two units that share
+The array has five rows of 14 islands. An island holds two units that share
 their vdd source strip. Each slot is paired with the slot a half turn away
 about the array's centre, and the pairs are filled from the centre outwards:
-the binary units first, then the base, then the bias legs and the dummies. A
-dummy island stands at both ends of every row and a row of dummy islands above
-and below the array. Each row has an n-tap rail below it and its own channel
+the binary units first, then the base, the diode, the low-power units, the
+vcas branch, the detector bias and the dummies. The diode's units and the
+low-power units therefore sit side by side in the ring just outside the base,
+and each set has its centroid at the array's centre. The six spare slots are dummies at the ends of the top
+and bottom rows. A dummy island stands at both ends of every row and a row of
+dummy islands above and below the array. The islands are drawn as three cells
+(both units live, one live, both dummies) placed by reference. Each row has an n-tap rail below it and its own channel
 above it, and the channel tracks run to one first-metal column per net at the
 array's right-hand edge.
 
@@ -337,10 +355,12 @@ Extracted capacitance
 ---------------------
 
 Figures summing the capacitors of the extracted netlist that touch each net,
-from the netlist of ``signoff sim signoff/lna.toml noise --corner ss`` on the
-present drawing (the same extraction as ``make extract``). The whole wiring is
-1493 fF (``lna_core.wiring_fF`` of ``signoff run signoff/lna_core.toml`` in
-the CI run of commit c77826c).
+from the netlist of ``signoff sim signoff/lna.toml sparams --corner tt
+--samples 0`` on the present drawing (the same extraction as ``make
+extract``). The whole wiring is 1708 fF (``lna_core.wiring_fF`` of ``signoff
+run signoff/lna_core.toml --only lvs,pex``), against 1493 fF before the sleep
+and low-power devices were drawn. The cascode's nets read as before, within
+0.3 fF.
 
 .. list-table::
    :header-rows: 1
@@ -359,16 +379,19 @@ the CI run of commit c77826c).
      - s 47.2, d 47.0, vss 41.8, g1 20.2, x 17.3
    * - d
      - 212.4
-     - vss 117.4, g2 47.0, s 27.1, x 14.4, g1 3.6
+     - vss 117.7, g2 47.0, s 27.1, x 14.4, g1 3.6
    * - s
      - 279.5
      - vss 161.9, g2 47.2, d 27.1, g1 24.7, x 18.6
    * - vg
-     - 121.6
-     - vdd 26.3, n3 24.4, ibias 23.8, vcas 15.1, vss 7.6
+     - 137.7
+     - pbias 31.0, vdd 24.5, n3 22.8, vcas 11.9, vss 11.7
    * - vcas
-     - 111.8
-     - xc 27.9, vdd 24.5, ibias 21.0, vg 15.1, nd0 12.2
+     - 127.1
+     - xc 27.9, vdd 26.7, nlp 19.1, nd0 13.6, vss 12.9
+   * - pbias
+     - 191.0
+     - vdd 97.8, vg 31.0, nlp 18.0, vcas 10.1, vss 8.0
 
 Most of the coupling from d to s is the sidewall capacitance between the li
 of the d and s strips, and most of d to vss is the shields beside the d
@@ -556,3 +579,34 @@ trim bench picks code 8 there, so NF with the picked code is the same figure.
 The steps from the first drawn core to this figure are in the design
 failures, sections Noise figure at ss on the extracted core and Noise figure
 with the counted wiring.
+
+The drawing with the sleep and low-power devices was checked with ``signoff
+run signoff/lna_core.toml --only drc,lvs``: drc finds nothing, and lvs
+matches 188 devices and 20 ports. On a scratch copy with
+``tests/faults/replica_finger_short.patch`` applied, lvs fails on the extra
+nfet_01v8 and drc passes. With ``tests/faults/dac_bits_swapped.patch``, lvs
+reports xpu2 drawn at 96 um and xpu3 at 48 um. The rows of ``signoff run``
+have not been rerun on this drawing. At tt with ``--samples 0``, the sparams
+and power benches on the extracted core read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - k_min, codes 0, 8, 15
+     - S21 at code 8 (dB)
+     - worst S22, code 0 (dB)
+     - Supply power (mW)
+   * - extracted
+     - 3.96, 2.94, 2.54
+     - 14.19
+     - -20.6
+     - 14.88
+   * - schematic (``--schematic``)
+     - 4.39, 3.42, 2.89
+     - 14.54
+     - -8.5
+     - 14.88
+
+The schematic carries no wiring capacitance, so its output is tuned higher
+and misses the s22 row. The supply power is a dc figure and does not move.

@@ -203,6 +203,28 @@ def mos(canvas, x, y, fingers, width, length, kind, heads, lvt=False, bars=True,
     return device
 
 
+UNITS = {}
+HEAD_CODES = {"top": "t", "bottom": "b", "both": "2"}
+
+
+def placed_mos(canvas, x, y, fingers, width, length, kind, heads, lvt=False, bars=True):
+    """mos() drawn once for each geometry as a cell of its own, placed by reference at (x, y)."""
+    heads = [heads] * fingers if isinstance(heads, str) else list(heads)
+    size = f"{fingers}x{width:g}x{length:g}".replace(".", "p")
+    ends = "".join(HEAD_CODES[end] for end in heads)
+    name = "_".join(["lna_core", f"{kind}mos", size, ends[0] if len(set(ends)) == 1 else ends]
+                    + (["lvt"] if lvt else []) + ([] if bars else ["open"]))
+    if name not in UNITS:
+        unit = Canvas(name)
+        UNITS[name] = (unit.cell, mos(unit, 0, 0, fingers, width, length, kind, heads, lvt=lvt, bars=bars))
+    cell, template = UNITS[name]
+    x, y = snap(x), snap(y)
+    canvas.cell.add(gdstk.Reference(cell, (x, y)))
+    device = Device(x, y, fingers, width, length)
+    device.bars = {end: (left + x, right + x, low + y, high + y) for end, (left, right, low, high) in template.bars.items()}
+    return device
+
+
 def tap(canvas, x0, y0, x1, y1, kind, metal=True):
     """A substrate (kind p) or well (kind n) tap strip with its contacts."""
     canvas.box(TAP, x0, y0, x1, y1)
@@ -642,17 +664,26 @@ ROW = [
     ("xms1", "n", 2, 4.0, 2.0, ["vss", "ns1", "vss"], "nd", False),
     ("xmsw1", "n", 1, 4.0, 0.15, ["ns1", "idet"], "test_en", False),
     ("tap", "p", 4.0),
+    ("xnpg", "n", 1, 1.0, 0.15, ["vg", "vss"], "sleep", False),
+    ("xnpc", "n", 1, 1.0, 0.15, ["vcas", "vss"], "sleep", False),
     ("corridor",),
     ("xms2", "n", 2, 4.0, 2.0, ["vss", "ns2", "vss"], "nd", False),
     ("xmsw2", "n", 1, 4.0, 0.15, ["ns2", "idetref"], "test_en", False),
     ("xni", "n", 1, 0.5, 0.15, ["test_en_b", "vss"], "test_en", False),
+    ("xnis", "n", 1, 0.5, 0.15, ["sleep_b", "vss"], "sleep", False),
+    ("xnil", "n", 1, 0.5, 0.15, ["lp_b", "vss"], "lp", False),
+    ("xnsl", "n", 1, 2.0, 0.15, ["ibias", "pbias"], "sleep_b", False),
     ("tap", "p", 4.0),
     *[(f"xni{bit}", "n", 1, 0.5, 0.15, [f"b{bit}", "vss"], f"trim{bit}", False) for bit in range(4)],
     ("tap", "p", 4.0),
     ("well",),
     ("tap", "n", 4.0),
     ("xpi", "p", 1, 1.0, 0.15, ["test_en_b", "vdd"], "test_en", False),
+    ("xpis", "p", 1, 1.0, 0.15, ["sleep_b", "vdd"], "sleep", False),
+    ("xpil", "p", 1, 1.0, 0.15, ["lp_b", "vdd"], "lp", False),
     *[(f"xpi{bit}", "p", 1, 1.0, 0.15, [f"b{bit}", "vdd"], f"trim{bit}", False) for bit in range(4)],
+    ("xpup", "p", 1, 1.0, 0.15, ["pbias", "vdd"], "sleep_b", False),
+    ("xplp", "p", 1, 2.0, 0.15, ["nlp", "pbias"], "lp_b", False),
     ("xpden", "p", 1, 2.0, 0.15, ["nd", "nd0"], "test_en_b", False),
     ("xps0", "p", 1, 2.0, 0.15, ["vg", "n0"], "b0", False),
     ("xps1", "p", 1, 4.0, 0.15, ["vg", "n1"], "b1", False),
@@ -665,10 +696,11 @@ ROW = [
 # main channel tracks, bottom up; the array's nets lie on top, where its pins come down
 MAIN_TRACKS = [
     ["vss"], ["xc", "ns1", "ns2"], ["xk", "idet", "idetref"], ["nd"], ["test_en"], ["test_en_b"],
+    ["sleep"], ["sleep_b"], ["lp"], ["lp_b"], ["ibias"],
     ["trim0"], ["trim1"], ["trim2"], ["trim3"], ["b0"], ["b1"], ["b2"], ["b3"],
-    ["vdd"], ["vcas"], ["vg"], ["n0"], ["n1"], ["n2"], ["n3"], ["nd0"], ["ibias"],
+    ["vdd"], ["vcas"], ["vg"], ["n0"], ["n1"], ["n2"], ["n3"], ["nd0"], ["nlp"], ["pbias"],
 ]
-PORTS = ["vss", "vdd", "vg", "vcas", "ibias", "trim0", "trim1", "trim2", "trim3", "test_en", "idet", "idetref"]
+PORTS = ["vss", "vdd", "vg", "vcas", "ibias", "pbias", "trim0", "trim1", "trim2", "trim3", "test_en", "idet", "idetref", "lp", "sleep"]
 
 # left ends of the device row and of the pmos array
 ROW_X = -10.5
@@ -706,7 +738,7 @@ def device_row(canvas, x, y, corridor, risers, starts):
         else:
             _, kind, fingers, width, length, nets, gate, lvt = item
             x += 0.35
-            device = mos(canvas, x, y, fingers, width, length, kind, "top", lvt=lvt)
+            device = placed_mos(canvas, x, y, fingers, width, length, kind, "top", lvt=lvt)
             left, right, low, high = device.bars["top"]
             pin_x = x - 0.35
             canvas.box(LI, pin_x - 0.13, low, left + 0.1, high)
@@ -727,9 +759,9 @@ def device_row(canvas, x, y, corridor, risers, starts):
     return channel
 
 
-ARRAY = [("n0", 3), ("n1", 6), ("n2", 12), ("n3", 24), ("vg", 45), ("ibias", 6), ("vcas", 29), ("nd0", 3)]
+ARRAY = [("n0", 3), ("n1", 6), ("n2", 12), ("n3", 24), ("vg", 45), ("pbias", 6), ("nlp", 6), ("vcas", 29), ("nd0", 3)]
 ARRAY_ROWS = 5
-ARRAY_ISLANDS = 13
+ARRAY_ISLANDS = 14
 ISLAND = 3 * STRIP + 2 * 1.0
 ISLAND_PITCH = ISLAND + DIFF_SPACE
 
@@ -784,7 +816,7 @@ def pmos_array(canvas, x, y, main):
             inner = row is not None and 0 < island < islands - 1
             slot_nets = [pattern[(row, 2 * (island - 1) + side)] if inner else None for side in (0, 1)]
             heads = ["top" if net else "bottom" for net in slot_nets]
-            device = mos(canvas, ix, diff_y, 2, 4.0, 1.0, "p", heads, bars=False)
+            device = placed_mos(canvas, ix, diff_y, 2, 4.0, 1.0, "p", heads, bars=False)
             drains = (device.strips[0], device.strips[2])
             for sx, net in [(device.strips[1], None), *zip(drains, slot_nets)]:
                 if net:
@@ -793,8 +825,8 @@ def pmos_array(canvas, x, y, main):
                     canvas.box(LI, sx - CUT / 2, diff_y - 0.3, sx + CUT / 2, diff_y + 0.2)
                     canvas.box(MET1, sx - STRIP_METAL / 2, rail + 0.2, sx + STRIP_METAL / 2, diff_y + 0.5)
         if row_nets:
-            canvas.box(LI, x, diff_top + 0.16, vertical["ibias"] + 0.13, diff_top + 0.49)
-            canvas.centered(MCON, vertical["ibias"], diff_top + 0.325, CUT, CUT)
+            canvas.box(LI, x, diff_top + 0.16, vertical["pbias"] + 0.13, diff_top + 0.49)
+            canvas.centered(MCON, vertical["pbias"], diff_top + 0.325, CUT, CUT)
             for net in row_nets:
                 canvas.via1(vertical[net], channel.y[net])
                 channel.extend(net, vertical[net])
@@ -818,7 +850,7 @@ def main():
     pmos_array(canvas, ARRAY_X, main_channel.top + 0.8, main_channel)
     main_channel.draw(PORTS)
     library = gdstk.Library("lna_core", unit=1e-6, precision=1e-9)
-    library.add(canvas.cell)
+    library.add(canvas.cell, *canvas.cell.dependencies(True))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)
 

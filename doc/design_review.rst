@@ -224,8 +224,9 @@ Review of the built design
 
 The built design was reviewed after the first clean-clone CI run that ended in
 SIGNOFF PASS (R19 to R27), and the plan for the low-power and sleep modes
-with it (R28 to R32). The cases below are those of the margins, each with its
-fix and the row or run that covers it.
+with it (R28 to R32). R33 and R34 were met while the modes were built. The
+cases below are those of the margins and the modes, each with its fix and
+the row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -319,10 +320,13 @@ fix and the row or run that covers it.
        fed with p held at vss, about 9 uA at tt, and a frame with sleep and
        test_en both high keeps the detector's bias on.
      - high
-     - None yet, because the sleep mode is not built in this design. The plan
-       feeds rpor from the inverse of sleep, and lna_ctrl drives test_en low
-       while sleep is set.
-     - none yet; the sleep rows come with the modes
+     - rpor hangs from the inverse of sleep and an nmos holds p at vss in
+       sleep, so both ends of rpor sit at vss. lna_ctrl drives test_en low
+       while sleep is set, and the vb generator's source and cascode hang
+       from the mirror's gate, which is pulled to vdd in sleep, so the
+       detector bias is off in sleep even with the test_en pin high (R33).
+     - rows ``sleep_current``, ``sleep_current_hot`` (test_en low and high),
+       ``function_sleep_current``; the register bench's sleep cases
    * - R29
      - Reading vref through the mux after vdet in the tone-on state shares
        atest's 5 pF onto vref's filter, and a settled read would take 93 to
@@ -358,3 +362,23 @@ fix and the row or run that covers it.
        G_typ with the mixer's extracted input as the load and the LO off, or
        read the trim at its IF output, and derive its S11 bound from that.
      - the mixer's own review, before its design
+   * - R33
+     - After R30 the vb generator's source and cascode in lna_detref had
+       their gates on the ibias pin, which the planned sleep switch cuts off
+       from the mirror. In sleep the pin falls towards vss, so with the
+       test_en pin high these pmos devices would conduct fully.
+     - high
+     - lna_detref takes the mirror's gate (pbias, a port of lna_core) in
+       place of the pin, as every other pmos source does.
+     - row ``sleep_current_hot`` with test_en high
+   * - R34
+     - Low power halves the mirrored currents, but the whole supply power at
+       tt falls only to 7.91 mW against 8 mW, because M1's current halves
+       less than exactly (its source wiring and Ls degenerate it less at
+       half the current). vds of M1 at ff, 85 C, 1.62 V, code 15 is 0.359 V
+       against 0.35 V, and the worst S11 in band is -10.8 dB at ff.
+     - low
+     - None. The rows hold, with the margins stated in the datasheet's modes
+       table. More low-power units would break the halving that keeps the
+       code's meaning.
+     - rows ``lp_power``, ``lp_m1_vds_hot``, ``lp_s11``

@@ -126,6 +126,61 @@ def characteristics(build, run):
     return text
 
 
+def corner_values(build):
+    """Each figure of the models configuration by row and corner, the worst over a row's other settings."""
+    limits = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
+    supplies = {corner["name"]: corner["vdd"] for corner in limits.get("corner", [])}
+    rows = {row["name"]: row for row in rows_of("signoff/lna.toml")}
+    by_corner = {}
+    for name, entries in read_values(build / "lna" / "spec" / "values.csv").items():
+        row = rows.get(name, {})
+        for where, value in entries:
+            corner = where.split()[0].rstrip(",")
+            kept = by_corner.setdefault(name, {}).get(corner)
+            worse = kept is None or ("min" in row and value < kept) or ("max" in row and "min" not in row and value > kept)
+            if worse:
+                by_corner[name][corner] = value
+    return by_corner, supplies
+
+
+# quantity, unit, row in high sensitivity, row in low power, scale
+MODE_LINES = (
+    ("Supply current, code 8", "mA", "power_corners", "lp_power_corners", "current"),
+    ("S21 at 2.44 GHz, picked code", "dB", "s21", "lp_s21", None),
+    ("Worst S11, 2.40 to 2.48 GHz", "dB", "s11", "lp_s11", None),
+    ("NF at 2.44 GHz, picked code", "dB", "nf", "lp_nf", None),
+    ("Least k, codes 0, 8 and 15", "", "k", "lp_k", None),
+)
+SLEEP_LINES = (
+    ("Supply current in sleep", "uA", "sleep_current"),
+    ("Supply current in sleep at 85 C and 1.98 V, test_en low and high", "uA", "sleep_current_hot"),
+    ("Wake time after sleep falls", "ns", "wake"),
+)
+
+
+def modes(build, run):
+    """Both modes at each corner, and sleep, from the models configuration's values."""
+    values, supplies = corner_values(build)
+
+    def cell(name, corner, scale=None):
+        value = values.get(name, {}).get(corner)
+        if value is None:
+            return ""
+        if scale == "current":
+            value /= supplies[corner]
+        return number(value)
+
+    text = [HEADER.format(run=run).rstrip("\n"), "", ".. list-table:: Modes over the four corners", "   :header-rows: 1", "   :widths: 40 14 8 8 8 8 8", ""]
+    text += ["   * - Parameter", "     - Mode", *[f"     - {corner}" for corner in CORNERS]]
+    for quantity, unit, high, low, scale in MODE_LINES:
+        label = f"{quantity} ({unit})" if unit else quantity
+        for mode, name in (("high sensitivity", high), ("low power", low)):
+            text += [f"   * - {label}", f"     - {mode}", *[f"     - {cell(name, corner, scale)}" for corner in CORNERS]]
+    for quantity, unit, name in SLEEP_LINES:
+        text += [f"   * - {quantity} ({unit})", "     - sleep", *[f"     - {cell(name, corner)}" for corner in CORNERS]]
+    return "\n".join(text) + "\n"
+
+
 def corner_file(folder, pattern, corner):
     """The one file of a corner's run in a bench's folder; a missing or doubled run fails."""
     found = [path for path in folder.glob(pattern.format(corner=corner))]
@@ -224,6 +279,44 @@ def plot_detector(spec, target):
     plt.close(figure)
 
 
+def plot_modes(spec, target):
+    """S21 and S11 at code 8 in both modes, and the model's S21 at every code in both modes."""
+    figure, (gain, match, codes) = plt.subplots(3, 1, figsize=(5.5, 7))
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        for pattern, style in (("{corner}_code_8/lna.s2p", "-"), ("{corner}_code_8_lp_1*/lna.s2p", "--")):
+            freq, s = stability.read_touchstone(corner_file(spec / "sparams", pattern, corner))
+            ghz = freq / 1e9
+            band = (ghz >= 1) & (ghz <= 4)
+            label = corner if style == "-" else None
+            gain.plot(ghz[band], 20 * np.log10(np.abs(s[band, 1, 0])), style, color=colour, label=label)
+            match.plot(ghz[band], 20 * np.log10(np.abs(s[band, 0, 0])), style, color=colour)
+        path = corner_file(spec / "model", "{corner}/model.json", corner)
+        try:
+            curves = json.loads(path.read_text())
+            high, low = np.asarray(curves["s21_code_db"], dtype=float), np.asarray(curves["lp_s21_code_db"], dtype=float)
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise MeasurementError(f"{path}: {error}") from None
+        if len(high) != 16 or len(low) != 16:
+            raise MeasurementError(f"{path}: the model's S21 by code has {len(high)} and {len(low)} codes, not 16")
+        codes.plot(range(16), high, "o-", color=colour, markersize=3)
+        codes.plot(range(16), low, "o--", color=colour, markersize=3)
+    gain.set_ylabel("S21 (dB)")
+    match.set_ylabel("S11 (dB)")
+    match.set_xlabel("frequency (GHz), code 8")
+    for axes in (gain, match):
+        axes.axvspan(2.40, 2.48, color="0.9")
+    codes.set_xlabel("trim code")
+    codes.set_ylabel("model S21 (dB)")
+    for axes in (gain, match, codes):
+        axes.grid(True)
+    gain.set_title("high sensitivity solid, low power dashed", fontsize="medium")
+    gain.legend(ncol=4, fontsize="small")
+    figure.tight_layout()
+    figure.savefig(target, dpi=DPI)
+    plt.close(figure)
+
+
 def read_model(path):
     try:
         model = json.loads(path.read_text())
@@ -270,6 +363,8 @@ def main(argv=None):
     try:
         args.out.mkdir(parents=True, exist_ok=True)
         (args.out / "characteristics.rst").write_text(characteristics(args.build, args.run))
+        (args.out / "modes.rst").write_text(modes(args.build, args.run))
+        plot_modes(spec, args.out / "modes.png")
         plot_rf(spec, args.out / "rf.png")
         plot_stability(spec, args.out / "stability.png")
         plot_trim(spec, args.out / "trim.png")

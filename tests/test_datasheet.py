@@ -1,6 +1,6 @@
 import pytest
 
-from lna.datasheet import limit_text, read_gains, read_model, read_values, spread
+from lna.datasheet import corner_values, limit_text, modes, read_gains, read_model, read_values, spread
 from lna.errors import MeasurementError
 
 ENTRIES = [("tt code=0", 3.48), ("tt code=8", 2.44), ("ss_cold code=15", 1.66), ("ff code=8", 2.36)]
@@ -90,3 +90,40 @@ def test_garbled_model(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasurementError):
         read_model(path)
+
+
+# the modes table: the worst figure of a row at each corner, least for a lower limit and greatest for an upper one
+
+def write_run(tmp_path, lines):
+    folder = tmp_path / "lna" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return tmp_path
+
+
+K_LINES = ["lp_k,tt code=0 lp=1,6.79,,extracted", "lp_k,tt code=15 lp=1,4.43,,extracted"]
+NF_LINES = ["lp_nf,ss,5.21,dB,extracted", "lp_nf,ss,5.43,dB,extracted"]
+
+
+@pytest.mark.parametrize("lines", [K_LINES + NF_LINES, K_LINES[::-1] + NF_LINES[::-1]])
+def test_corner_values_keep_the_worst_in_both_orders(tmp_path, lines):
+    values, supplies = corner_values(write_run(tmp_path, lines))
+    assert values["lp_k"] == {"tt": 4.43}
+    assert values["lp_nf"] == {"ss": 5.43}
+    assert supplies["ss"] == 1.62
+
+
+def test_modes_table_gives_current_from_power(tmp_path):
+    build = write_run(tmp_path, ["power_corners,tt,14.4,mW,extracted", "lp_power_corners,ss,4.05,mW,extracted", "wake,ff,310,ns,extracted"])
+    text = modes(build, "test run")
+    lines = text.splitlines()
+    high = lines.index("   * - Supply current, code 8 (mA)")
+    assert lines[high + 1 : high + 6] == ["     - high sensitivity", "     - 8", "     - ", "     - ", "     - "]
+    assert lines[high + 7 : high + 12] == ["     - low power", "     - ", "     - 2.5", "     - ", "     - "]
+    wake = lines.index("   * - Wake time after sleep falls (ns)")
+    assert lines[wake + 2 : wake + 6] == ["     - ", "     - ", "     - ", "     - 310"]
+
+
+def test_modes_without_a_run(tmp_path):
+    with pytest.raises(MeasurementError, match="run make test first"):
+        modes(tmp_path, "test run")

@@ -6,13 +6,14 @@
 xmsp sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* power-on timer: p charges through rpor; the pulse lasts about 0.7*rpor*cpor
-* after the supply or the fall of sleep, longer than the slowest vg settling
-* (190 ns at ss cold). rpor hangs from the inverse of sleep, so in sleep both
-* its ends sit at vss and it draws nothing
+* power-on timer: p charges through rpor, and the switch stays closed for
+* about 0.7*rpor*cpor after the supply ramp or the fall of sleep (160 to
+* 300 ns after sleep falls), longer than vg takes to settle. rpor hangs from
+* the inverse of sleep, so in sleep both its ends sit at vss and it draws nothing
 xrpor sleep_b p vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcpor p vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* holds p at vss in sleep, which rearms the timer; 1 um empties cpor in about 20 ns
+* holds p at vss in sleep, which rearms the timer. 1 um brings cpor under
+* 0.1 V within 13 ns
 xmrst p sleep vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * inverter, long channels to keep the crossover current of the slow input small

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
-// d_cosim maps the first node of each vector to its msb
+// d_cosim maps the first node of each vector to its msb; the spare bits stay in Icarus
 module lna_ctrl_cosim (
     input  logic [3:0] pins,
-    output logic [7:0] word
+    output logic [8:0] word
 );
 
     lna_ctrl ctrl (
@@ -14,7 +14,9 @@ module lna_ctrl_cosim (
         .trim    (word[3:0]),
         .test_en (word[4]),
         .test_sel(word[6:5]),
-        .spare   (word[7])
+        .lp      (word[7]),
+        .sleep   (word[8]),
+        .spare   ()
     );
 
 endmodule

@@ -3,7 +3,7 @@
 module lna_ctrl_reset_tb;
 
     localparam real PERIOD = 50.0;
-    localparam logic [7:0] RESET_WORD = 8'h08;
+    localparam logic [15:0] RESET_WORD = 16'h0008;
 
     logic rst_n = 1'bx;
     logic sclk = 1'bx;
@@ -12,7 +12,9 @@ module lna_ctrl_reset_tb;
     logic [3:0] trim;
     logic test_en;
     logic [1:0] test_sel;
-    logic spare;
+    logic lp;
+    logic sleep;
+    logic [6:0] spare;
 
     lna_ctrl dut (
         .rst_n(rst_n),
@@ -22,6 +24,8 @@ module lna_ctrl_reset_tb;
         .trim(trim),
         .test_en(test_en),
         .test_sel(test_sel),
+        .lp(lp),
+        .sleep(sleep),
         .spare(spare)
     );
 
@@ -30,12 +34,15 @@ module lna_ctrl_reset_tb;
     int unknown = 0;
     int failures = 0;
 
-    // every output bit, in register map order
-    task automatic check(logic [7:0] wanted, string where);
-        logic [7:0] actual = {spare, test_sel, test_en, trim};
-        string names[8] = '{"trim[0]", "trim[1]", "trim[2]", "trim[3]", "test_en", "test_sel[0]", "test_sel[1]", "spare"};
+    // every output bit, in register map order, against the word loaded; test_en is low while sleep is set
+    task automatic check(logic [15:0] word, string where);
+        logic [15:0] actual = {spare, sleep, lp, test_sel, test_en, trim};
+        logic [15:0] wanted = word & ~(word[8] << 4);
+        string names[16] = '{"trim[0]", "trim[1]", "trim[2]", "trim[3]", "test_en", "test_sel[0]", "test_sel[1]",
+                             "lp", "sleep", "spare[0]", "spare[1]", "spare[2]", "spare[3]", "spare[4]", "spare[5]",
+                             "spare[6]"};
         checks++;
-        for (int bit_index = 0; bit_index < 8; bit_index++) begin
+        for (int bit_index = 0; bit_index < 16; bit_index++) begin
             if (actual[bit_index] !== 1'b0 && actual[bit_index] !== 1'b1) begin
                 unknown++;
                 $display("UNKNOWN %0t %s: %s is %b", $realtime, where, names[bit_index], actual[bit_index]);
@@ -65,8 +72,8 @@ module lna_ctrl_reset_tb;
         #(PERIOD / 2) sclk = 1'b0;
     endtask
 
-    task automatic send(logic [7:0] word, int bits);
-        for (int index = 7; index > 7 - bits; index--)
+    task automatic send(logic [15:0] word, int bits);
+        for (int index = 15; index > 15 - bits; index--)
             edge_with(word[index], 1'b0);
     endtask
 
@@ -86,19 +93,19 @@ module lna_ctrl_reset_tb;
 
         // a load with no bits shows the cleared shift register
         edge_with(1'b1, 1'b1);
-        check(8'h00, "bare load after power-up");
+        check(16'h0000, "bare load after power-up");
 
         // every bit away from its reset value, then reset in the middle of a frame
-        send(~RESET_WORD, 8);
+        send(~RESET_WORD, 16);
         edge_with(1'b0, 1'b1);
         check(~RESET_WORD, "word loaded");
-        send(8'hff, 3);
+        send(16'hffff, 3);
         #(PERIOD / 4) rst_n = 1'b0;
         #2 check(RESET_WORD, "reset mid-frame");
         clock_in_reset(3, "reset mid-frame, sclk running");
 
         // a whole frame and its load while reset is held
-        send(8'hff, 8);
+        send(16'hffff, 16);
         edge_with(1'b1, 1'b1);
         check(RESET_WORD, "frame sent in reset");
         sdata = 1'bx;
@@ -106,10 +113,10 @@ module lna_ctrl_reset_tb;
         #(PERIOD / 4) rst_n = 1'b1;
         #(PERIOD / 4) check(RESET_WORD, "released after mid-frame reset");
         edge_with(1'b0, 1'b1);
-        check(8'h00, "bare load after mid-frame reset");
+        check(16'h0000, "bare load after mid-frame reset");
 
         // reset pulse while sclk is high
-        send(~RESET_WORD, 8);
+        send(~RESET_WORD, 16);
         edge_with(1'b0, 1'b1);
         sdata = 1'bx;
         sload = 1'bx;

@@ -8,7 +8,8 @@ module lna_ctrl_tb;
     localparam real HOLD = 8.0;
     localparam real SETTLE = 2.0;
     localparam int FRAMES = 2000;
-    localparam logic [7:0] RESET_WORD = 8'h08;
+    localparam int WIDTH = 16;
+    localparam logic [15:0] RESET_WORD = 16'h0008;
 
     logic rst_n = 1'bx;
     logic sclk = 1'b0;
@@ -17,7 +18,9 @@ module lna_ctrl_tb;
     logic [3:0] trim;
     logic test_en;
     logic [1:0] test_sel;
-    logic spare;
+    logic lp;
+    logic sleep;
+    logic [6:0] spare;
 
     lna_ctrl dut (
         .rst_n(rst_n),
@@ -27,6 +30,8 @@ module lna_ctrl_tb;
         .trim(trim),
         .test_en(test_en),
         .test_sel(test_sel),
+        .lp(lp),
+        .sleep(sleep),
         .spare(spare)
     );
 
@@ -34,28 +39,34 @@ module lna_ctrl_tb;
     int frame = 0;
     int checks = 0;
     int failures = 0;
+    int sleep_frames = 0;
 
     // reference model: the bits received since the last reset, and the last word loaded
     bit received[$];
-    logic [7:0] expected = 'x;
+    logic [15:0] expected = 'x;
 
-    logic [7:0] word_list[] = '{8'hff, 8'h00, 8'h80, 8'h60, 8'h10, 8'h0f, 8'h55, 8'haa, 8'h08};
+    logic [15:0] word_list[] = '{16'hffff, 16'h0000, 16'hfe00, 16'h0100, 16'h0080, 16'h0060, 16'h0010,
+                                  16'h000f, 16'h5555, 16'haaaa, 16'h0008};
+
+    // test_en set, then sleep set and cleared with test_en still written high
+    logic [15:0] sleep_list[] = '{16'h0018, 16'h0118, 16'h0018, 16'h0110, 16'h0108, 16'h0018, 16'h0190,
+                                   16'h0090, 16'h0008};
 
     // outputs may move only just after a load edge or the fall of rst_n
     logic moving = 1'b0;
 
-    always @(trim or test_en or test_sel or spare) begin
+    always @(trim or test_en or test_sel or lp or sleep or spare) begin
         checks++;
         if (!moving) begin
             failures++;
-            $display("FAIL %0t frame %0d outputs moved to %b %b %b %b away from a load or reset", $realtime, frame,
-                     spare, test_sel, test_en, trim);
+            $display("FAIL %0t frame %0d outputs moved to %b %b %b %b %b %b away from a load or reset", $realtime,
+                     frame, spare, sleep, lp, test_sel, test_en, trim);
         end
     end
 
-    function automatic logic [7:0] last_eight();
-        logic [7:0] word = '0;
-        for (int position = 0; position < 8; position++)
+    function automatic logic [15:0] last_word();
+        logic [15:0] word = '0;
+        for (int position = 0; position < WIDTH; position++)
             if (position < received.size())
                 word[position] = received[received.size() - 1 - position];
         return word;
@@ -65,8 +76,8 @@ module lna_ctrl_tb;
         return $unsigned($random(seed)) % limit;
     endfunction
 
-    task automatic compare(string field, logic [3:0] actual, logic [3:0] wanted, int width, string where);
-        logic [3:0] mask = (4'b1 << width) - 1;
+    task automatic compare(string field, logic [6:0] actual, logic [6:0] wanted, int width, string where);
+        logic [6:0] mask = (7'b1 << width) - 1;
         checks++;
         if ((actual & mask) !== (wanted & mask)) begin
             failures++;
@@ -75,12 +86,14 @@ module lna_ctrl_tb;
         end
     endtask
 
-    // field by field against the register map
+    // field by field against the register map; test_en is driven low while sleep is set
     task automatic check(string where);
-        compare("trim", trim, expected[3:0], 4, where);
-        compare("test_en", {3'b0, test_en}, {3'b0, expected[4]}, 1, where);
-        compare("test_sel", {2'b0, test_sel}, {2'b0, expected[6:5]}, 2, where);
-        compare("spare", {3'b0, spare}, {3'b0, expected[7]}, 1, where);
+        compare("trim", {3'b0, trim}, {3'b0, expected[3:0]}, 4, where);
+        compare("test_en", {6'b0, test_en}, {6'b0, expected[4] & ~expected[8]}, 1, where);
+        compare("test_sel", {5'b0, test_sel}, {5'b0, expected[6:5]}, 2, where);
+        compare("lp", {6'b0, lp}, {6'b0, expected[7]}, 1, where);
+        compare("sleep", {6'b0, sleep}, {6'b0, expected[8]}, 1, where);
+        compare("spare", spare, expected[15:9], 7, where);
     endtask
 
     // one sclk period, starting and ending with sclk low and the inputs unknown
@@ -92,9 +105,9 @@ module lna_ctrl_tb;
         moving = load === 1'b1 && rst_n === 1'b1;
         sclk = 1'b1;
         if (rst_n === 1'b1) begin
-            if (load) expected = last_eight();
+            if (load) expected = last_word();
             else received.push_back(data);
-            if (received.size() > 32) void'(received.pop_front());
+            if (received.size() > 2 * WIDTH) void'(received.pop_front());
         end
         #SETTLE;
         moving = 1'b0;
@@ -111,7 +124,7 @@ module lna_ctrl_tb;
         check("idle");
     endtask
 
-    task automatic shift_bits(logic [31:0] bits, int count, string where);
+    task automatic shift_bits(logic [63:0] bits, int count, string where);
         for (int index = count - 1; index >= 0; index--)
             cycle(bits[index], 1'b0, where);
     endtask
@@ -139,8 +152,8 @@ module lna_ctrl_tb;
         #(PERIOD / 4 - SETTLE);
     endtask
 
-    task automatic full_frame(logic [7:0] word, string where);
-        shift_bits(word, 8, where);
+    task automatic full_frame(logic [15:0] word, string where);
+        shift_bits(word, WIDTH, where);
         load(where);
         checks++;
         if (expected !== word) begin
@@ -150,7 +163,7 @@ module lna_ctrl_tb;
     endtask
 
     initial begin
-        logic [7:0] word;
+        logic [15:0] word;
         int count;
         int stop;
 
@@ -169,18 +182,26 @@ module lna_ctrl_tb;
             full_frame(word_list[index], "directed");
         end
 
+        // the sleep gating of test_en, with the outputs checked after each load
+        foreach (sleep_list[index]) begin
+            frame++;
+            word = sleep_list[index];
+            full_frame(word, "sleep");
+            if (word[8] && word[4]) sleep_frames++;
+        end
+
         while (frame < FRAMES) begin
             frame++;
             word = $random(seed);
             case (below(10))
                 0: begin
-                    count = below(8);
+                    count = below(WIDTH);
                     shift_bits($random(seed), count, "short frame");
                     load("short frame");
                 end
                 1: begin
-                    count = 9 + below(16);
-                    shift_bits($random(seed), count, "long frame");
+                    count = WIDTH + 1 + below(24);
+                    shift_bits({$random(seed), $random(seed)}, count, "long frame");
                     load("long frame");
                 end
                 2: begin
@@ -188,19 +209,30 @@ module lna_ctrl_tb;
                     repeat (1 + below(3)) load("load again");
                 end
                 3: begin
-                    stop = below(9);
-                    shift_bits(word >> (8 - stop), stop, "frame before reset");
+                    stop = below(WIDTH + 1);
+                    shift_bits(word >> (WIDTH - stop), stop, "frame before reset");
                     reset_pulse(below(3));
                     if (below(2)) begin
-                        shift_bits(word, 8 - stop, "frame after reset");
+                        shift_bits(word, WIDTH - stop, "frame after reset");
                         load("frame after reset");
                     end
+                end
+                4: begin
+                    // sleep set over a word with test_en high, then cleared by the next frame
+                    word[4] = 1'b1;
+                    word[8] = 1'b1;
+                    full_frame(word, "sleep set");
+                    sleep_frames++;
+                    frame++;
+                    word[8] = 1'b0;
+                    full_frame(word, "sleep cleared");
                 end
                 default: full_frame(word, "frame");
             endcase
             if (below(5) == 0) idle(1 + below(4));
         end
 
+        $display("sleep frames with test_en written high: %0d", sleep_frames);
         $display("summary frames=%0d checks=%0d failures=%0d", frame, checks, failures);
         $finish;
     end

@@ -11,10 +11,11 @@ from lna.errors import MeasurementError
 
 ROOT = Path(__file__).parent.parent
 
-BENCH_LOG = """FAIL 1250.0 ns frame 7 load again: trim is 0110, expected 0011
-FAIL 1250.0 ns frame 7 load again: spare is 1, expected 0
-summary frames=2000 checks=82683 failures=2
-lna_ctrl_tb.sv:205: $finish called at 1008612500 (1ps)
+BENCH_LOG = """FAIL 2089.5 ns frame 7 load again: trim is 0000110, expected 0000011
+FAIL 2089.5 ns frame 12 sleep: test_en is 0000001, expected 0000000
+sleep frames with test_en written high: 162
+summary frames=2000 checks=217642 failures=2
+lna_ctrl_tb.sv:237: $finish called at 1800612500 (1ps)
 """
 
 RESET_LOG = """UNKNOWN 12.0 ns power-up reset, sclk unknown: trim[3] is x
@@ -35,7 +36,7 @@ def tool_run(cwd, path=None):
 # known logs
 
 def test_bench_counts():
-    assert read_bench(BENCH_LOG) == {"frames": 2000, "checks": 82683, "failures": 2}
+    assert read_bench(BENCH_LOG) == {"frames": 2000, "checks": 217642, "failures": 2}
 
 
 def test_reset_counts_unknown_apart_from_failures():
@@ -54,7 +55,7 @@ def test_clean_log_reads_zero():
 
 def test_missing_summary_fails():
     with pytest.raises(MeasurementError, match="0 summary lines"):
-        read_bench(BENCH_LOG.replace("summary frames=2000 checks=82683 failures=2\n", ""))
+        read_bench(BENCH_LOG.replace("summary frames=2000 checks=217642 failures=2\n", ""))
 
 
 def test_garbled_summary_fails():
@@ -112,6 +113,19 @@ def test_compile_error_fails(tmp_path):
     done = tool_run(project)
     assert done.returncode != 0
     assert "failures" not in done.stdout
+
+
+def test_test_en_not_gated_by_sleep_counts_failures(tmp_path):
+    project = copy_project(tmp_path)
+    rtl = project / "rtl/lna_ctrl.sv"
+    gated = "test_en_awake <= shift[4] & ~shift[8];"
+    assert gated in rtl.read_text()
+    rtl.write_text(rtl.read_text().replace(gated, "test_en_awake <= shift[4];"))
+    done = tool_run(project)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert int(figures["failures_rtl"]) > 0
+    assert int(figures["failures_gates"]) > 0
 
 
 def test_planted_fault_counts_failures(tmp_path):

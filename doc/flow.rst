@@ -2,13 +2,13 @@ Place and route of lna_ctrl
 ===========================
 
 lna_ctrl (``rtl/lna_ctrl.sv``), the 3-wire serial register that holds the trim
-code and the test mode, is placed and routed on sky130hd by the stock OpenROAD
-flow (ORFS) installed at ``$FLOW_HOME``. The flow reads ``flow/config.mk`` and
-the constraints ``flow/lna_ctrl.sdc``. ``benches/flow.py`` runs it from
-synthesis (Yosys with its built-in ``read_slang``) to the final report and GDS
-on two cores, and then times the routed block at each corner with OpenSTA.
-The flow's work tree is written in the bench's run folder, outside the
-sources.
+code, the test mode and the power mode, is placed and routed on sky130hd by
+the stock OpenROAD flow (ORFS) installed at ``$FLOW_HOME``. The flow reads
+``flow/config.mk`` and the constraints ``flow/lna_ctrl.sdc``.
+``benches/flow.py`` runs it from synthesis (Yosys with its built-in
+``read_slang``) to the final report and GDS on two cores, and then times the
+routed block at each corner with OpenSTA. The flow's work tree is written in
+the bench's run folder, outside the sources.
 
 ::
 
@@ -31,7 +31,7 @@ sclk                                50 ns (20 MHz), uncertainty 0.2 ns, propagat
                                     after the clock tree
 sdata, sload, rst_n                 input delay 2 ns (min) to 20 ns (max)
 trim[3:0], test_en, test_sel[1:0],  output delay 0 ns (min) to 10 ns (max), 20 fF load
-spare
+lp, sleep, spare[6:0]
 input drive                         sky130_fd_sc_hd__buf_2, sclk too
 derate                              1.05 late, 0.95 early, on cells and nets
 slow corner                         sky130_fd_sc_hd__ss_100C_1v60
@@ -77,42 +77,45 @@ parasitics except the clock tree's dummy loads, whose outputs are left open.
 Results
 -------
 
-From ``signoff sim signoff/lna.toml flow --corner tt`` on commit dae1f27,
-which took 74 s of wall time. A second run gave the same figures and the same
-picture.
+From ``signoff sim signoff/lna.toml flow --corner tt`` on commit c94045a (the
+16-bit register), which took 2 min 31 s of wall time.
 
 ================================ ======================== =====================
 Result                           Value                    Where
 ================================ ======================== =====================
 violations after detailed        0 (DRC 0, antenna 0)
 routing
-setup slack                      28.065 ns                slow, sload to
-                                                          word[2]
-setup slack                      29.267 ns                fast
-hold slack                       0.1009 ns                flow's final report
-hold slack                       0.1033 ns                fast, shift[7] to
-                                                          word[7]
-hold slack                       0.7745 ns                slow
-standard cell area               822 um\ :sup:`2`, 34.4 %
+setup slack                      27.833 ns                slow, recovery of
+                                                          rst_n at word[3]
+setup slack                      29.183 ns                fast
+hold slack                       0.0979 ns                flow's final report
+hold slack                       0.1017 ns                fast, shift[5] to
+                                                          word[5]
+hold slack                       0.7293 ns                slow
+standard cell area               1485 um\ :sup:`2`, 62.2 %
                                  of the core
 ================================ ======================== =====================
 
-The hold slack sits at the repair margin, because the flow delays the hold
-paths of the fast corner only until they reach 0.1 ns.
+The hold slack sits near the repair margin, because the flow delays the hold
+paths of the fast corner only until they reach about 0.1 ns.
 
 ======================================== ======= ======================
 Cells                                    Count   Area (um\ :sup:`2`)
 ======================================== ======= ======================
-flip-flops (dfrtp_1, and one dfstp_1     16      401.6
+flip-flops (dfrtp_1, and one dfstp_1     32      802.0
 for trim[3], which resets to 1)
-mux2_2 and mux2_4                        16      217.7
-buffers of timing repair                 13      120.1
-clock buffers and inverter               4       45.0
+logic gates (o21ai, nand2, a31o, nor2b,  48      240.2
+mux2)
+inverters                                30      112.6
+buffers of timing repair                 23      210.2
+clock buffers and inverters              8       82.6
 tap cells                                30      37.5
-total                                    79      822.0
+total                                    171     1485.2
 ======================================== ======= ======================
 
-The 256 fill cells are not counted.
+The flip-flops are the shift register, the fifteen stored bits that drive an
+output and the gated test_en. Bit 4 of the output register drives nothing
+and is removed by synthesis. The 212 fill cells are not counted.
 
 .. image:: lna_ctrl_layout.png
 

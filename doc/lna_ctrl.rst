@@ -2,10 +2,10 @@ Control register
 ================
 
 lna_ctrl (``rtl/lna_ctrl.sv``) is the 3-wire serial port that holds the trim
-code and the test mode of the amplifier. It contains an 8-bit shift register
-and an 8-bit output register, both clocked by the rising edge of sclk (20 MHz
-at most) and cleared by rst_n, which is asynchronous and active low. The
-outputs come straight from the output register.
+code, the test mode and the power mode of the amplifier. It contains a 16-bit
+shift register and a 16-bit output register, both clocked by the rising edge
+of sclk (20 MHz at most) and cleared by rst_n, which is asynchronous and active
+low. Every output comes straight from a flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -37,31 +37,26 @@ outputs come straight from the output register.
    * - test_en
      - out
      - 1
-     - test mode enable
+     - test mode enable, low while sleep is high
    * - test_sel
      - out
      - 2
      - test mux input (test_sel0, test_sel1)
-   * - spare
+   * - lp
      - out
      - 1
+     - low-power mode
+   * - sleep
+     - out
+     - 1
+     - sleep mode
+   * - spare
+     - out
+     - 7
      - not used by the amplifier
 
-Serial protocol
----------------
-
-A frame is eight rising edges of sclk with sload low, which shift sdata into
-the shift register msb first, followed by one rising edge with sload high,
-which copies the shift register into the output register. The load edge does
-not shift, and sdata is ignored there. The outputs change only at a load edge
-or when rst_n is asserted.
-
-The shift register always holds the last eight bits shifted in since reset, so
-a frame of more than eight bits loads its last eight, and a frame of fewer
-loads the tail of the bits sent before it (zeros after a reset) above its own.
-Load edges back to back load the same word again. sdata and sload are sampled
-at the rising edge of sclk. The testbench drives them 10 ns before the edge,
-hold them 8 ns after it and leave them unknown for the rest of the period.
+Register map
+------------
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +64,14 @@ hold them 8 ns after it and leave them unknown for the rest of the period.
    * - Bits
      - Field
      - Reset value
-   * - 7
+   * - 15:9
      - spare
+     - 0
+   * - 8
+     - sleep
+     - 0
+   * - 7
+     - lp
      - 0
    * - 6:5
      - test_sel
@@ -82,13 +83,43 @@ hold them 8 ns after it and leave them unknown for the rest of the period.
      - trim
      - 8
 
+The reset word is 0x0008: code 8, test mode off, high sensitivity, awake. The
+spare bits are driven out as written.
+
+While sleep is set, the test_en output is low whatever bit 4 holds, because
+the detector sinks and the vb generator would otherwise keep drawing current
+in sleep. Bit 4 is stored as written, so a frame that clears sleep and keeps
+bit 4 set turns the test mode back on at its load edge. The gated test_en has
+a flip-flop of its own, loaded with bit 4 and not bit 8 at the load edge, so
+that it cannot glitch when one frame changes both bits.
+
+Serial protocol
+---------------
+
+A frame is sixteen rising edges of sclk with sload low, which shift sdata into
+the shift register msb first, followed by one rising edge with sload high,
+which copies the shift register into the output register. The load edge does
+not shift, and sdata is ignored there. The outputs change only at a load edge
+or when rst_n is asserted.
+
+At 20 MHz a frame and its load take 17 periods, 850 ns, from the first data
+edge to the load edge. The outputs settle within a few nanoseconds of the load
+edge. sdata and sload are sampled at the rising edge of sclk. The testbench
+drives them 10 ns before the edge, holds them 8 ns after it and leaves them
+unknown for the rest of the period. The function bench changes them on the
+falling edge.
+
+The shift register always holds the last sixteen bits shifted in since reset,
+so a frame of more than sixteen bits loads its last sixteen, and a frame of
+fewer loads the tail of the bits sent before it (zeros after a reset) above
+its own. Load edges back to back load the same word again.
+
 Reset
 -----
 
-While rst_n is low the output register holds 0x08 (code 8 with the test mode
-off), the shift register holds zeros and sclk edges have no effect. The first
-load after reset with fewer than eight bits shifted therefore has zeros in its
-upper bits. rst_n must be released away from a rising edge of sclk. The
+While rst_n is low the output register holds 0x0008, the shift register
+holds zeros and sclk edges have no effect. The first load after reset with
+fewer than sixteen bits shifted therefore has zeros in its upper bits. rst_n must be released away from a rising edge of sclk. The
 testbenches release it at least 12.5 ns from one.
 
 Verification
@@ -106,24 +137,29 @@ stops the bench with an error.
 
 ``benches/lna_ctrl_tb.sv`` checks the register against a reference model that
 keeps the bits received since reset and forms each loaded word from the last
-eight of them. From a fixed seed it sends nine directed frames (every field
-set and cleared, and the reset word) and then random frames up to 2000 in all:
-whole frames, frames of 0 to 7 and of 9 to 24 bits, one to three extra loads
-back to back, and resets asserted in the middle of a frame and held for up to
-two sclk periods with the inputs unknown. Half of the interrupted frames are
-finished after the reset. After every sclk edge and every reset edge the four
-fields are compared one by one, and any change of an output away from a load
-edge or the fall of rst_n is a failure.
+sixteen of them, with test_en expected low while the word's sleep bit is set.
+From a fixed seed it sends eleven directed frames (every field set and
+cleared, and the reset word) and nine frames that set test_en, set sleep over
+it and clear sleep again, with and without bit 4. It then sends random frames
+up to 2000 in all: whole frames, frames of 0 to 15 and of 17 to 40 bits, one
+to three extra loads back to back, resets asserted in the middle of a frame
+and held for up to two sclk periods with the inputs unknown, and pairs of
+frames of which the first sets sleep over test_en and the second clears
+sleep. Half of the interrupted frames are finished after the reset. After
+every sclk edge and every reset edge the six fields are compared one by one,
+and any change of an output away from a load edge or the fall of rst_n is a
+failure. The log gives the number of frames that set sleep with bit 4
+written high.
 
 ``benches/lna_ctrl_reset_tb.sv`` starts with every input unknown, asserts
 rst_n with sclk still unknown, then runs sclk with sdata and sload unknown or
 toggling. It releases rst_n with the inputs still unknown, asserts it again in
 the middle of a frame and with sclk high, and sends a whole frame and its load
-while reset is held. At each of its 19 checks every output bit that is x or z
-counts towards ``unknown_outputs``, and every known bit of the wrong value is
-a failure. A load with no bits after the power-up reset and after the
-mid-frame reset must give 0x00, which shows that the shift register was
-cleared.
+while reset is held. At each of its 19 checks every one of the 16 output bits
+that is x or z counts towards ``unknown_outputs``, and every known bit of the
+wrong value is a failure. A load with no bits after the power-up reset and
+after the mid-frame reset must give 0x0000, which shows that the shift
+register was cleared.
 
 .. list-table::
    :header-rows: 1
@@ -138,11 +174,13 @@ cleared.
      - 0
      - 0
    * - checks made, testbench and reset test
-     - 82702
-     - 82702
+     - 217661
+     - 218518
 
 The figures are from ``signoff sim signoff/lna.toml ctrl --corner tt`` on
-commit 6f76a19, which took 2.4 s of wall time.
+commit c94045a, which took 6.0 s of wall time. Every change of an output is
+counted as a check, and the netlist's cells pass through intermediate values
+within the time step of a load edge, so the netlist counts more checks.
 
 Planted fault
 -------------
@@ -151,9 +189,7 @@ Planted fault
 edge as well, so the bit that sdata holds there enters it. Whole frames still
 load correctly, but a second load back to back, or a short frame after a load,
 reads a word one bit out of place. The reset test does not see this fault.
-With the patch applied the testbench counted 9002 failed checks on the RTL and
-9002 on the netlist, so the row ``logic_bench`` fails. These figures are from
-``signoff run --only faults`` on commit 6f76a19 with a configuration that held
-the specification's limits, the ``ctrl`` bench and this fault alone, because
-with ``signoff/lna.toml`` that selection first reruns every row of the
-specification on the clean project.
+With the patch applied to a copy of commit c94045a, ``signoff sim
+signoff/lna.toml ctrl --corner tt`` in that copy counted 20895 failed checks
+on the RTL and 20895 on the netlist, so the row ``logic_bench`` fails there.
+``signoff run --only faults`` was not run on this commit.

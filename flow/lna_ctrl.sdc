@@ -11,7 +11,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay -clock sclk -max 20.0 $tester_inputs
 set_input_delay -clock sclk -min 2.0 $tester_inputs
 
-# static levels into the trim dac, the test mux and the detector bias
+# static levels into the trim dac, the test mux, the detector bias and the mode switches
 set_load 0.02 [all_outputs]
 set_output_delay -clock sclk -max 10.0 [all_outputs]
 set_output_delay -clock sclk -min 0.0 [all_outputs]

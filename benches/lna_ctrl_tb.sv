@@ -232,8 +232,7 @@ module lna_ctrl_tb;
             if (below(5) == 0) idle(1 + below(4));
         end
 
-        $display("sleep frames with test_en written high: %0d", sleep_frames);
-        $display("summary frames=%0d checks=%0d failures=%0d", frame, checks, failures);
+        $display("summary frames=%0d sleep_frames=%0d checks=%0d failures=%0d", frame, sleep_frames, checks, failures);
         $finish;
     end
 

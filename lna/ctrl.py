@@ -15,7 +15,7 @@ RESET_TEST = Path("benches/lna_ctrl_reset_tb.sv")
 TIMEOUT_S = 600
 
 # summary fields and the line prefix that lists each counted item
-BENCH_SUMMARY = {"frames": None, "checks": None, "failures": "FAIL"}
+BENCH_SUMMARY = {"frames": None, "sleep_frames": None, "checks": None, "failures": "FAIL"}
 RESET_SUMMARY = {"checks": None, "unknown": "UNKNOWN", "failures": "FAIL"}
 
 
@@ -41,7 +41,11 @@ def read_summary(text, fields, source):
 
 
 def read_bench(text, source="testbench log"):
-    return read_summary(text, BENCH_SUMMARY, source)
+    counts = read_summary(text, BENCH_SUMMARY, source)
+    # frames that set sleep over test_en, so that the gating of test_en is seen
+    if counts["sleep_frames"] == 0:
+        raise MeasurementError(f"{source}: no frame set sleep with test_en written high")
+    return counts
 
 
 def read_reset(text, source="reset test log"):
@@ -87,6 +91,7 @@ def figures(folder):
     failures = {}
     unknown = {}
     frames = 0
+    sleep_frames = 0
     checks = 0
     for view, design in designs.items():
         bench = read_bench(simulate(BENCH, "lna_ctrl_tb", design, f"bench_{view}", folder), f"bench_{view}.log")
@@ -94,6 +99,7 @@ def figures(folder):
         failures[view] = bench["failures"] + reset["failures"]
         unknown[view] = reset["unknown"]
         frames += bench["frames"]
+        sleep_frames += bench["sleep_frames"]
         checks += bench["checks"] + reset["checks"]
 
     return {
@@ -104,6 +110,7 @@ def figures(folder):
         "unknown_outputs_rtl": unknown["rtl"],
         "unknown_outputs_gates": unknown["gates"],
         "frames": frames,
+        "sleep_frames": sleep_frames,
         "checks": checks,
     }
 

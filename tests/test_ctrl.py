@@ -13,8 +13,7 @@ ROOT = Path(__file__).parent.parent
 
 BENCH_LOG = """FAIL 2089.5 ns frame 7 load again: trim is 0000110, expected 0000011
 FAIL 2089.5 ns frame 12 sleep: test_en is 0000001, expected 0000000
-sleep frames with test_en written high: 162
-summary frames=2000 checks=217642 failures=2
+summary frames=2000 sleep_frames=162 checks=217642 failures=2
 lna_ctrl_tb.sv:237: $finish called at 1800612500 (1ps)
 """
 
@@ -36,7 +35,7 @@ def tool_run(cwd, path=None):
 # known logs
 
 def test_bench_counts():
-    assert read_bench(BENCH_LOG) == {"frames": 2000, "checks": 217642, "failures": 2}
+    assert read_bench(BENCH_LOG) == {"frames": 2000, "sleep_frames": 162, "checks": 217642, "failures": 2}
 
 
 def test_reset_counts_unknown_apart_from_failures():
@@ -47,7 +46,7 @@ def test_reset_counts_unknown_apart_from_failures():
 
 
 def test_clean_log_reads_zero():
-    counts = read_bench("summary frames=10 checks=400 failures=0\n")
+    counts = read_bench("summary frames=10 sleep_frames=2 checks=400 failures=0\n")
     assert counts["failures"] == 0
 
 
@@ -55,7 +54,7 @@ def test_clean_log_reads_zero():
 
 def test_missing_summary_fails():
     with pytest.raises(MeasurementError, match="0 summary lines"):
-        read_bench(BENCH_LOG.replace("summary frames=2000 checks=217642 failures=2\n", ""))
+        read_bench(BENCH_LOG.replace("summary frames=2000 sleep_frames=162 checks=217642 failures=2\n", ""))
 
 
 def test_garbled_summary_fails():
@@ -82,7 +81,12 @@ def test_count_unlike_listed_lines_fails():
 
 def test_no_checks_fails():
     with pytest.raises(MeasurementError, match="no checks"):
-        read_bench("summary frames=0 checks=0 failures=0\n")
+        read_bench("summary frames=0 sleep_frames=0 checks=0 failures=0\n")
+
+
+def test_no_sleep_frames_fails():
+    with pytest.raises(MeasurementError, match="no frame set sleep"):
+        read_bench(BENCH_LOG.replace("sleep_frames=162", "sleep_frames=0"))
 
 
 def test_empty_log_fails():

@@ -1,15 +1,13 @@
-* function: the whole lna from a supply ramp, its code loaded through lna_ctrl, -30 dBm into 50 ohm
+* function: the whole lna from a supply ramp, its code and modes loaded through lna_ctrl, -30 dBm into 50 ohm
 
 .include ../spice/lna.sp
 .include ibias.sp
 .include ctrl_tester.sp
-.param code=8 lp=0 sleep=0 pin_dbm=-30 f0=2.44e9 stop=700n
+.param code=8 lp=0 sleep=0 sleep_wake=0 pin_dbm=-30 f0=2.44e9 stop=1.1u
 .param emf={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
 
 vdd vdd 0 pwl(0 0 100n {vdd})
 xibias ibias ibias_source
-vlp lp 0 {vdd*lp}
-vsleep sleep 0 {vdd*sleep}
 ratest atest 0 10meg
 catest atest 0 5p
 
@@ -20,7 +18,7 @@ xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 
 
 .csparam emf_v={emf} f0_hz={f0} stop_s={stop} vdd_v={vdd}
 .save v(rfout) v(src) i(vdd) v(xlna.vcas) v(xlna.vg) v(xlna.d)
-.save v(trim0) v(trim1) v(trim2) v(trim3) v(test_en) v(test_sel0) v(test_sel1)
+.save v(trim0) v(trim1) v(trim2) v(trim3) v(test_en) v(test_sel0) v(test_sel1) v(lp) v(sleep)
 .save v(sclk) v(sload)
 .tran 20p {stop} uic 0 20p
 
@@ -29,11 +27,13 @@ shell iverilog -g2012 -o lna_ctrl.vvp -s lna_ctrl_cosim $ROOT/rtl/lna_ctrl.sv $R
 run
 
 * gain against the available source wave, peak of emf/2, over the last 20 ns and
-* over the 20 ns before the frame's load edge
+* over 20 ns ending 25 ns before the first frame's load edge
 let read_from = stop_s - 20e-9
 meas tran out_pp pp v(rfout) from=$&read_from to=$&stop_s
 let gain_db = 20*log10(out_pp/emf_v)
-meas tran early_pp pp v(rfout) from=480n to=500n
+let early_from = load1_s - 45e-9
+let early_to = load1_s - 25e-9
+meas tran early_pp pp v(rfout) from=$&early_from to=$&early_to
 let gain_change_db = gain_db - 20*log10(early_pp/emf_v)
 meas tran vcas_v avg v(xlna.vcas) from=$&read_from to=$&stop_s
 let supply = -i(vdd)*1e3
@@ -50,10 +50,33 @@ meas tran trim3_v find v(trim3) at=$&read_from
 meas tran test_en_v find v(test_en) at=$&read_from
 meas tran test_sel0_v find v(test_sel0) at=$&read_from
 meas tran test_sel1_v find v(test_sel1) at=$&read_from
+meas tran lp_v find v(lp) at=$&read_from
+meas tran sleep_v find v(sleep) at=$&read_from
 let half = vdd_v/2
 let code_read = (trim0_v gt half) + 2*(trim1_v gt half) + 4*(trim2_v gt half) + 8*(trim3_v gt half)
 let test_bits = (test_en_v gt half) + (test_sel0_v gt half) + (test_sel1_v gt half)
-print code_read test_bits
+let lp_pin = lp_v gt half
+let sleep_pin = sleep_v gt half
+let mode_bits = lp_pin + sleep_pin
+print code_read test_bits lp_pin sleep_pin mode_bits
+
+* sleep and wake, when the tester sends them: the gain over 20 ns ending 25 ns
+* before the sleep frame's load edge, and the supply current over 100 periods
+* of the tone, so that its ripple cancels, ending 5 ns before the wake frame's
+* load edge. The tone puts about 27 uA peak to peak on the supply current
+* through the sleeping devices, against a sleep current near 0.1 uA
+if sleep_wake > 0
+  let awake_from = load2_s - 45e-9
+  let awake_to = load2_s - 25e-9
+  meas tran awake_pp pp v(rfout) from=$&awake_from to=$&awake_to
+  let gain_awake_db = 20*log10(awake_pp/emf_v)
+  let wake_gain_change_db = gain_db - gain_awake_db
+  let asleep_to = load3_s - 5e-9
+  let asleep_from = asleep_to - 100/f0_hz
+  meas tran asleep_ma avg supply from=$&asleep_from to=$&asleep_to
+  let sleep_supply_ua = asleep_ma*1e3
+  print gain_awake_db wake_gain_change_db sleep_supply_ua
+end
 
 * the frame's load edge, where sclk rises with sload high. it is measured so
 * that a frame without one voids the run, and kept in a variable because the
@@ -103,6 +126,15 @@ let supply_code_ns = vecmax(since_edge*supply_out)*1e9
 let vg_code_ns = vecmax(since_edge*vg_out)*1e9
 let settle_code_ns = (supply_code_ns + vg_code_ns + abs(supply_code_ns - vg_code_ns))/2
 print supply_code_ns vg_code_ns settle_code_ns
+
+* the same from the wake frame's load edge
+if sleep_wake > 0
+  let since_wake = (window_end - load3_s)*(window_end ge load3_s)
+  let supply_wake_ns = vecmax(since_wake*supply_out)*1e9
+  let vg_wake_ns = vecmax(since_wake*vg_out)*1e9
+  let settle_wake_ns = (supply_wake_ns + vg_wake_ns + abs(supply_wake_ns - vg_wake_ns))/2
+  print supply_wake_ns vg_wake_ns settle_wake_ns
+end
 .endc
 
 .end

@@ -119,8 +119,9 @@ Reset
 
 While rst_n is low the output register holds 0x0008, the shift register
 holds zeros and sclk edges have no effect. The first load after reset with
-fewer than sixteen bits shifted therefore has zeros in its upper bits. rst_n must be released away from a rising edge of sclk. The
-testbenches release it at least 12.5 ns from one.
+fewer than sixteen bits shifted therefore has zeros in its upper bits. rst_n
+must be released away from a rising edge of sclk. The testbenches release it
+at least 12.5 ns from one.
 
 Verification
 ------------
@@ -148,8 +149,9 @@ frames of which the first sets sleep over test_en and the second clears
 sleep. Half of the interrupted frames are finished after the reset. After
 every sclk edge and every reset edge the six fields are compared one by one,
 and any change of an output away from a load edge or the fall of rst_n is a
-failure. The log gives the number of frames that set sleep with bit 4
-written high.
+failure. The summary line counts the frames that set sleep with bit 4
+written high (162 on each view), and a run without one stops the bench with
+an error.
 
 ``benches/lna_ctrl_reset_tb.sv`` starts with every input unknown, asserts
 rst_n with sclk still unknown, then runs sclk with sdata and sload unknown or
@@ -178,7 +180,7 @@ register was cleared.
      - 218518
 
 The figures are from ``signoff sim signoff/lna.toml ctrl --corner tt`` on
-commit c94045a, which took 6.0 s of wall time. Every change of an output is
+commit 4db6a82, which took 4.4 s of wall time. Every change of an output is
 counted as a check, and the netlist's cells pass through intermediate values
 within the time step of a load edge, so the netlist counts more checks.
 
@@ -189,7 +191,110 @@ Planted fault
 edge as well, so the bit that sdata holds there enters it. Whole frames still
 load correctly, but a second load back to back, or a short frame after a load,
 reads a word one bit out of place. The reset test does not see this fault.
-With the patch applied to a copy of commit c94045a, ``signoff sim
+With the patch applied to a copy of commit 4db6a82, ``signoff sim
 signoff/lna.toml ctrl --corner tt`` in that copy counted 20895 failed checks
 on the RTL and 20895 on the netlist, so the row ``logic_bench`` fails there.
 ``signoff run --only faults`` was not run on this commit.
+
+Function bench
+--------------
+
+The function bench (``benches/function.sp``) runs lna_ctrl in Icarus through
+d_cosim beside the whole amplifier, from the supply ramp on. The tester
+(``benches/ctrl_tester.sp``) drives rst_n, sclk, sdata and sload through
+50 ohm into pads of 1 pF. The outputs trim, test_en, test_sel, lp and sleep
+reach the amplifier's pins through dac bridges with 200 ps edges and CMOS
+buffers. The buffers have a supply of their own with the amplifier's ramp, so
+that the current read from vdd is the amplifier's alone.
+
+rst_n is held low through the 100 ns ramp and released at 106 ns. sclk runs
+at 20 MHz from its first rising edge at 125 ns, and sdata and sload change on
+its falling edges. Frames follow one another with no idle period between
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Word
+     - Load edge
+     - Sent
+   * - 1
+     - the deck's code, lp and sleep (code 8, 0 and 0 unless a row sets them)
+     - 925 ns
+     - always
+   * - 2
+     - frame 1 with sleep set
+     - 1775 ns
+     - with sleep_wake at 1
+   * - 3
+     - frame 1 with sleep clear
+     - 2625 ns
+     - with sleep_wake at 1
+
+The gain is the peak-to-peak output over the last 20 ns of the run against
+the source's available wave. The run ends at 1.1 us, at 2.4 us for a frame of
+code 15 and at 3.125 us for the sleep and wake case. The gain before a code
+change is read from 880 to 900 ns, the gain before sleep from 1730 to
+1750 ns, and the supply current in sleep over 100 periods of the tone that
+end 5 ns before the wake frame's load edge, so that the tone's ripple on the
+supply current cancels. Settling after a load edge is the last time at which
+the supply current or vg, each averaged over ten periods of the tone, lies
+more than 2 % from its mean over the last 20 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+   * - startup
+     - at most 680 ns
+     - 207 ns
+     - not run
+   * - function and function_typical
+     - at least 10 dB
+     - 14.56 dB
+     - not run
+   * - function_code, function_test_off
+     - code 8, no test pin high
+     - 8, 0
+     - not run
+   * - function_mode_off
+     - lp and sleep low
+     - 0
+     - not run
+   * - function_follow
+     - at least 0.5 dB
+     - +0.916 dB
+     - +0.920 dB
+   * - function_follow_code
+     - code 15
+     - 15
+     - 15
+   * - settle_code_change
+     - at most 500 ns
+     - 349 ns
+     - 448 ns
+   * - function_sleep_current
+     - at most 1 uA
+     - 0.061 uA
+     - tt only
+   * - function_wake_gain
+     - within 0.5 dB
+     - -0.003 dB
+     - tt only
+
+The tt figures are from ``signoff sim -j 2 signoff/lna.toml function --corner
+tt --schematic`` on commit 15ed4e2, which took 12 min 46 s of wall time for
+its three runs, and the ss figures from the run of code 15 alone (``--at
+code=15 --at stop=2.4e-6``) on the same sources. Both simulate lna_core as a
+schematic, because its layout does not yet hold the sleep and low-power
+devices. The sleep and wake run alone took 9 min 7 s at tt, so its two rows
+stand at tt only, and the sleep bench judges sleep and wake at every corner.
+
+In that run the supply current falls below 1 uA within about 75 ns of the
+sleep frame's load edge, because the pull-downs empty the vcas bypass and cin
+in that time. After the wake frame's load edge the supply current and vg
+settle within 169 ns (``settle_wake_ns``, printed and not judged).

@@ -10,8 +10,8 @@ export PYTHONPATH := $(CURDIR)
 
 # checks before anything runs
 CORNERS = $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS))
-KIT_GOALS := tables sparams trim detect model ctrl flow extract drc test
-CORNER_GOALS := sparams trim detect model
+KIT_GOALS := tables sparams trim detect model sleep ctrl flow extract drc test
+CORNER_GOALS := sparams trim detect model sleep
 
 ifneq ($(filter $(KIT_GOALS),$(MAKECMDGOALS)),)
 ifeq ($(PDK_ROOT),)
@@ -54,7 +54,7 @@ sys.exit(not passed)
 endef
 export VERDICT
 
-.PHONY: setup tables sparams trim detect model ctrl flow datasheet layout extract drc test
+.PHONY: setup tables sparams trim detect model sleep ctrl flow datasheet layout extract drc test
 
 setup: build/setup.stamp
 
@@ -87,6 +87,9 @@ detect: setup layout
 
 model: setup layout
 	signoff sim signoff/lna.toml model --corner $(CORNER)
+
+sleep: setup layout
+	signoff sim signoff/lna.toml sleep --corner $(CORNER)
 
 ctrl: setup
 	signoff sim signoff/lna.toml ctrl --corner tt

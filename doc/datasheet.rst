@@ -8,8 +8,10 @@ is unconditionally stable from 0.1 to 12 GHz with no resistive stabilizer. A
 replica bias sets the current of the input device, and a 4-bit trim dac moves
 it so that a production tester can trim the gain at 27 C with one CW source
 and DC meters. An envelope detector at the output, its replica reference and
-an analog test mux bring the gain reading to one pin. The 3-wire serial
-register lna_ctrl holds the trim code and the test mode.
+an analog test mux bring the gain reading to one pin. Two modes trade the
+amplifier's current: low power halves every mirrored current, and sleep turns
+every current off and holds the gates of M1 and M2 at vss. The 3-wire serial
+register lna_ctrl holds the trim code, the test mode and the two modes.
 
 .. code-block:: text
 
@@ -25,11 +27,13 @@ register lna_ctrl holds the trim code and the test mode.
                      |     switch      Ls           lna_detref - vref --+-- lna_mux -- atest
                      vg               vss                               |
                      |                               vg, vcas ----------+
-    ibias -------- lna_bias: replica M2r over M1r (1:36), vcas branch, detector sinks
+    ibias -[sleep]- lna_bias: mirror with low-power units, replica M2r over M1r (1:36),
+                    vcas branch, detector sinks, sleep pull-downs
     trim0..3 ----- lna_dac: base and binary-weighted units into the replica
     test_en, test_sel0..1 ----------------------------> lna_mux, detector bias
+    lp, sleep ---------------> lna_bias, start-up timer
 
-    sclk, sdata, sload, rst_n --> lna_ctrl --> trim0..3, test_en, test_sel0..1
+    sclk, sdata, sload, rst_n --> lna_ctrl --> trim0..3, test_en, test_sel0..1, lp, sleep
 
 lna_core, the drawn and extracted core, contains the cascode pair, the
 replica bias and the trim dac. The inductors, Cin, Cout, Rg, Rg2, Rb and the
@@ -57,7 +61,8 @@ Ports
      - 50 ohm RF output, AC coupled inside
    * - ibias
      - in
-     - 20 uA at 27 C, sunk by the bias generator, rising as (T/300 K)^0.76
+     - 20 uA at 27 C, sunk by the bias generator, rising as (T/300 K)^0.76;
+       cut off from the mirror in sleep
    * - trim0 to trim3
      - in
      - trim code from lna_ctrl, trim3 is the MSB, code 8 nominal
@@ -70,6 +75,12 @@ Ports
    * - atest
      - out
      - analog test pin, high impedance when test_en is low
+   * - lp
+     - in
+     - high: low power, every mirrored current halved
+   * - sleep
+     - in
+     - high: every current off, vg and vcas at vss
    * - rst_n, sclk, sdata, sload
      - in
      - serial port of lna_ctrl (see Control register)
@@ -134,6 +145,61 @@ term. Two-tone transients of the whole amplifier at tt read 1.4 dB above the
 model (Model, section Third-order intercept).
 
 .. image:: datasheet/iip3.png
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Mode
+     - lp, sleep
+     - Operation
+   * - High sensitivity
+     - 0, 0
+     - every row of the specification, M1 near 7.9 mA at code 8
+   * - Low power
+     - 1, 0
+     - six more pmos units in the ibias mirror's diode halve every mirrored
+       current (dac, vcas branch, detector sinks), so the code keeps its
+       meaning, and M1 runs near 4.2 mA at code 8
+   * - Sleep
+     - x, 1
+     - the ibias pin is cut off from the mirror, the mirror's gate is pulled
+       to vdd, vg and vcas are pulled to vss, and the start-up timer is
+       rearmed
+
+The code picked in high sensitivity is kept in low power. In low power the
+input device's transconductance halves, so the real part of the input falls
+below 50 ohm and S11 and S21 are a few dB worse. Because M1's source wiring
+and Ls degenerate it less at half the current, M1's current halves less than
+exactly, and the supply power at tt is 7.91 mW against the 8 mW budget of
+low power (design review, R34).
+
+In sleep the supply current is leakage. When sleep falls, the ibias current
+pulls the mirror's gate down from vdd through the gates of every pmos unit,
+which takes 150 to 200 ns, and the dac then charges vg. The start-up timer,
+rearmed by sleep, shorts Rb for about 200 ns after sleep falls, so that the
+gate of M1 follows vg. The sleep bench reads the wake time from a die that is
+asleep from the supply ramp, with sleep falling at 200 ns and the tone
+starting with it. The function bench also reads the supply current in sleep
+and the gain after wake through lna_ctrl, after a sleep entered from the
+awake state.
+
+The table is made by ``make datasheet`` from the same run as the
+electrical characteristics. Supply current is supply power over the corner's
+supply, the k line is the least over codes 0, 8 and 15, and the S21, S11 and
+NF lines are at the code that the procedure picks in high sensitivity. Sleep
+current at 85 C and 1.98 V is the greater of the runs with test_en low and
+high at ff.
+
+.. include:: datasheet/modes.rst
+
+S21 and S11 at code 8 in both modes from the sparams bench, and the model's
+S21 at every code in both modes.
+
+.. image:: datasheet/modes.png
 
 Trim procedure and test mode
 ----------------------------
@@ -252,22 +318,14 @@ points of the detect bench's deck at each corner with the devices listed by
 Control register
 ----------------
 
-lna_ctrl is an 8-bit register loaded over a 3-wire serial port. A frame is
-eight rising sclk edges with sload low, which shift sdata in MSB first, and
+lna_ctrl is a 16-bit register loaded over a 3-wire serial port. A frame is
+sixteen rising sclk edges with sload low, which shift sdata in MSB first, and
 one rising edge with sload high, which copies the frame into the register.
 rst_n is asynchronous and active low. The serial clock may run at up to
-20 MHz.
-
-In the function bench lna_ctrl runs in Icarus under ngspice's d_cosim. The
-tester holds rst_n low through the supply ramp and then sends one frame at
-20 MHz through 50 ohm, and the register drives the trim and test pins through
-bridges of 200 ps edges and CMOS buffers on vdd. The frame's load edge is at
-525 ns. A frame of code 8 with the test mode off leaves the amplifier as reset
-left it, and a frame of code 15 raises the gain read at 2 us by the step that
-the sparams bench gives. After a code change vg moves within a few
-nanoseconds, but the gate of M1 follows it through Rb and Cin, so the supply
-current takes several hundred nanoseconds to come within 2 % of its final
-value. The row settle_code_change bounds that time from the load edge.
+20 MHz, so a frame and its load take 850 ns. The outputs change only at a
+load edge. While sleep is set, test_en is driven low whatever bit 4 holds,
+and bit 4 is kept, so the test mode returns when sleep is cleared. The notes
+Control register give the protocol and the testbench.
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +335,18 @@ value. The row settle_code_change bounds that time from the load edge.
      - Field
      - Reset
      - Function
-   * - 7
+   * - 15:9
      - spare
      - 0
-     - no function
+     - driven out as written, no function in the amplifier
+   * - 8
+     - sleep
+     - 0
+     - sleep mode
+   * - 7
+     - lp
+     - 0
+     - low-power mode
    * - 6:5
      - test_sel[1:0]
      - 0
@@ -288,16 +354,32 @@ value. The row settle_code_change bounds that time from the load edge.
    * - 4
      - test_en
      - 0
-     - test mode
+     - test mode, forced low while sleep is set
    * - 3:0
      - trim[3:0]
      - 8
      - trim code
 
+The reset word is 0x0008: code 8, test mode off, high sensitivity, awake.
+
+In the function bench lna_ctrl runs in Icarus under ngspice's d_cosim. The
+tester holds rst_n low through the supply ramp and then sends frames at
+20 MHz through 50 ohm, and the register drives the trim, test and mode pins
+through bridges of 200 ps edges and CMOS buffers on a supply of their own
+with the same ramp, so that the supply current read is the amplifier's. The
+first frame's load edge is at 925 ns. A frame of code 8 with the test mode
+off leaves the amplifier as reset left it, and a frame of code 15 raises the
+gain read at 2.4 us by the step that the sparams bench gives. After a code
+change vg moves within a few nanoseconds, but the gate of M1 follows it
+through Rb and Cin, so the supply current takes several hundred nanoseconds
+to come within 2 % of its final value. The row settle_code_change bounds that
+time from the load edge. The sleep case sends a frame that sets sleep (load
+edge at 1775 ns) and one that clears it (2625 ns).
+
 Layout
 ------
 
-lna_core is 105 by 114 um (11,947 um\ :sup:`2`). The cascode is placed in
+lna_core is 119 by 120 um (14,378 um\ :sup:`2`). The cascode is placed in
 twelve groups of stacked pairs with tap strips between them and the replica
 between the sixth and seventh groups. A row of bias and switch devices lies
 above them, and the dac's units form a common-centroid array at the top.

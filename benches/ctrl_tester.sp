@@ -2,18 +2,16 @@
 
 * timing: reset held through the ramp, sclk at 20 MHz from 125 ns on, data
 * changed on the falling edge, a frame of sixteen bits msb first and its load
-* edge with sload high. The first frame carries code, lp and sleep. The second
-* and third, sent only when the bench sets sleep_wake to 1, set sleep and
-* clear it again
+* edge with sload high. The first frame carries code, lp and sleep, and sets
+* sleep when the bench sets sleep_wake to 1. The second, sent only then,
+* clears it again
 .param bit_ns=50n first_edge=125n
 .param load1={first_edge + 16*bit_ns}
 .param load2={first_edge + 33*bit_ns}
-.param load3={first_edge + 50*bit_ns}
-.param word1={code + 128*lp + 256*sleep}
-.param word2={code + 128*lp + 256}
-.param word3={code + 128*lp}
+.param word1={code + 128*lp + 256*min(sleep + sleep_wake, 1)}
+.param word2={code + 128*lp}
 .func bit(w, k) {floor(w/pow(2, k)) - 2*floor(w/pow(2, k + 1))}
-.csparam load1_s={load1} load2_s={load2} load3_s={load3} sleep_wake={sleep_wake}
+.csparam load1_s={load1} load2_s={load2} sleep_wake={sleep_wake}
 
 * one frame of sdata and sload; the frames' sources are in series, each at 0 V outside its own frame
 .subckt ctrl_frame data data_next load load_next start=125n word=8 level=1.8
@@ -41,8 +39,7 @@ vload load load_next pwl(0 0 {start + 775n} 0 {start + 777n} {level} {start + 82
 vrst_n rst_n_drive 0 pwl(0 0 105n 0 107n {vdd})
 vsclk sclk_drive 0 pulse(0 {vdd} {first_edge - 1n} 2n 2n 23n {bit_ns})
 xframe1 sdata_drive sdata_2 sload_drive sload_2 ctrl_frame start={first_edge} word={word1} level={vdd}
-xframe2 sdata_2 sdata_3 sload_2 sload_3 ctrl_frame start={first_edge + 17*bit_ns} word={word2} level={vdd*sleep_wake}
-xframe3 sdata_3 0 sload_3 0 ctrl_frame start={first_edge + 34*bit_ns} word={word3} level={vdd*sleep_wake}
+xframe2 sdata_2 0 sload_2 0 ctrl_frame start={first_edge + 17*bit_ns} word={word2} level={vdd*sleep_wake}
 
 * tester drivers of 50 ohm into the pads
 rrst_n rst_n_drive rst_n 50

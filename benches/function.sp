@@ -60,18 +60,15 @@ let sleep_pin = sleep_v gt half
 let mode_bits = lp_pin + sleep_pin
 print code_read test_bits lp_pin sleep_pin mode_bits
 
-* sleep and wake, when the tester sends them: the gain over 20 ns ending 25 ns
-* before the sleep frame's load edge, and the supply current over 100 periods
-* of the tone, so that its ripple cancels, ending 5 ns before the wake frame's
-* load edge. The tone puts about 27 uA peak to peak on the supply current
-* through the sleeping devices, against a sleep current near 0.1 uA
+* sleep and wake, when the tester sends them: the gain awake is the early
+* window's, before the sleep frame's load edge, and the supply current is read
+* over 100 periods of the tone, so that its ripple cancels, ending 5 ns before
+* the wake frame's load edge. The tone puts about 27 uA peak to peak on the
+* supply current through the sleeping devices, against a sleep current near 0.1 uA
 if sleep_wake > 0
-  let awake_from = load2_s - 45e-9
-  let awake_to = load2_s - 25e-9
-  meas tran awake_pp pp v(rfout) from=$&awake_from to=$&awake_to
-  let gain_awake_db = 20*log10(awake_pp/emf_v)
+  let gain_awake_db = 20*log10(early_pp/emf_v)
   let wake_gain_change_db = gain_db - gain_awake_db
-  let asleep_to = load3_s - 5e-9
+  let asleep_to = load2_s - 5e-9
   let asleep_from = asleep_to - 100/f0_hz
   meas tran asleep_ma avg supply from=$&asleep_from to=$&asleep_to
   let sleep_supply_ua = asleep_ma*1e3
@@ -129,7 +126,7 @@ print supply_code_ns vg_code_ns settle_code_ns
 
 * the same from the wake frame's load edge
 if sleep_wake > 0
-  let since_wake = (window_end - load3_s)*(window_end ge load3_s)
+  let since_wake = (window_end - load2_s)*(window_end ge load2_s)
   let supply_wake_ns = vecmax(since_wake*supply_out)*1e9
   let vg_wake_ns = vecmax(since_wake*vg_out)*1e9
   let settle_wake_ns = (supply_wake_ns + vg_wake_ns + abs(supply_wake_ns - vg_wake_ns))/2

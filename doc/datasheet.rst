@@ -373,8 +373,8 @@ gain read at 2.4 us by the step that the sparams bench gives. After a code
 change vg moves within a few nanoseconds, but the gate of M1 follows it
 through Rb and Cin, so the supply current takes several hundred nanoseconds
 to come within 2 % of its final value. The row settle_code_change bounds that
-time from the load edge. The sleep case sends a frame that sets sleep (load
-edge at 1775 ns) and one that clears it (2625 ns).
+time from the load edge. In the sleep case the first frame sets sleep (load
+edge at 925 ns) and a second frame clears it (1775 ns).
 
 Layout
 ------

@@ -220,23 +220,21 @@ them.
      - Load edge
      - Sent
    * - 1
-     - the deck's code, lp and sleep (code 8, 0 and 0 unless a row sets them)
+     - the deck's code, lp and sleep (code 8, 0 and 0 unless a row sets
+       them), with sleep set when sleep_wake is 1
      - 925 ns
      - always
    * - 2
-     - frame 1 with sleep set
-     - 1775 ns
-     - with sleep_wake at 1
-   * - 3
      - frame 1 with sleep clear
-     - 2625 ns
+     - 1775 ns
      - with sleep_wake at 1
 
 The gain is the peak-to-peak output over the last 20 ns of the run against
 the source's available wave. The run ends at 1.1 us, at 2.4 us for a frame of
-code 15 and at 3.125 us for the sleep and wake case. The gain before a code
-change is read from 880 to 900 ns, the gain before sleep from 1730 to
-1750 ns, and the supply current in sleep over 100 periods of the tone that
+code 15 and at 2.275 us for the sleep and wake case. The gain before a code
+change or before sleep is read from 880 to 900 ns, when the amplifier has
+been awake at the reset code 8 since the ramp, and the supply current in
+sleep over 100 periods of the tone that
 end 5 ns before the wake frame's load edge, so that the tone's ripple on the
 supply current cancels. Settling after a load edge is the last time at which
 the supply current or vg, each averaged over ten periods of the tone, lies

@@ -40,7 +40,7 @@ def run_section(tmp_path, supply, vg, sload=SLOAD_HIGH, sleep_wake=0):
     """Figures printed by the bench's settling section on a stub with the given waves."""
     deck = f"""* settling after a code change on known waves
 .param vdd=1.8 f0=2.44e9 stop=1.5u
-.csparam f0_hz={{f0}} stop_s={{stop}} vdd_v={{vdd}} sleep_wake={sleep_wake} load3_s={WAKE_NS}e-9
+.csparam f0_hz={{f0}} stop_s={{stop}} vdd_v={{vdd}} sleep_wake={sleep_wake} load2_s={WAKE_NS}e-9
 vdd vdd 0 {{vdd}}
 bsupply vdd 0 i = {supply}
 .subckt stub ground
@@ -137,7 +137,7 @@ def run_sleep_section(tmp_path, supply, output):
     deck = f"""* sleep current and wake gain on known waves
 .param vdd=1.8 f0=2.44e9 stop=1.2u
 .csparam f0_hz={{f0}} stop_s={{stop}} vdd_v={{vdd}} emf_v=0.02 sleep_wake=1
-.csparam load2_s={SLEEP_LOAD_NS}e-9 load3_s={WAKE_LOAD_NS}e-9
+.csparam load1_s={SLEEP_LOAD_NS}e-9 load2_s={WAKE_LOAD_NS}e-9
 vdd vdd 0 {{vdd}}
 bsupply vdd 0 i = {supply}
 brfout rfout 0 v = {output}
@@ -147,6 +147,7 @@ run
 let supply = -i(vdd)*1e3
 meas tran out_pp pp v(rfout) from=1.18u to=1.2u
 let gain_db = 20*log10(out_pp/emf_v)
+meas tran early_pp pp v(rfout) from={SLEEP_LOAD_NS - 45}n to={SLEEP_LOAD_NS - 25}n
 {section}.endc
 .end
 """

@@ -9,7 +9,9 @@ input match then hold the amplifier's k above 1 from 0.1 to 12 GHz with no
 resistive stabilizer and no neutralizing inductor. A wide-swing replica bias
 with a 4-bit trim dac, an envelope detector with its replica reference and an
 analog test mux let a production tester trim the gain at 27 C with one CW
-source and DC meters.
+source and DC meters. A low-power mode halves every bias current, and a sleep
+mode turns every current off between packets. The serial register lna_ctrl
+holds the code, the test mode and the two modes.
 
 ```
                                    vdd
@@ -24,9 +26,12 @@ source and DC meters.
                   |     switch      Ls           lna_detref - vref --+-- lna_mux -- atest
                   vg               vss                               |
                   |                              vg, vcas -----------+
- ibias -------- lna_bias: replica M2r over M1r (1:36), vcas branch, detector sinks
+ ibias -[sleep]- lna_bias: mirror with low-power units, replica M2r over M1r (1:36),
+                 vcas branch, detector sinks, sleep pull-downs
  trim0..3 ----- lna_dac: base and binary-weighted units into the replica
  test_en, test_sel0..1 ---------------------------------> lna_mux, detector bias
+ lp, sleep -------------> lna_bias, start-up timer
+ sclk, sdata, sload, rst_n --> lna_ctrl --> trim0..3, test_en, test_sel0..1, lp, sleep
 ```
 
 lna_core, the drawn core, holds the cascode pair, the replica bias and the
@@ -140,31 +145,59 @@ the tt, code 8 sparams run of the same CI run.
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | rfin | in | 50 ohm RF input, AC coupled inside |
 | rfout | out | 50 ohm RF output, AC coupled inside |
-| ibias | in | 20 uA at 27 C sunk by the SoC's bias generator, rising as (T/300 K)^0.76 |
+| ibias | in | 20 uA at 27 C sunk by the SoC's bias generator, rising as (T/300 K)^0.76; cut off from the mirror in sleep |
 | trim0..trim3 | in | trim code, 1.8 V CMOS, trim3 is the MSB, code 8 nominal |
 | test_en | in | high: detector and reference biased, mux enabled |
 | test_sel0, test_sel1 | in | mux input: 0 vdet, 1 vref, 2 vg, 3 vcas |
 | atest | out | analog test pin, high impedance when test_en is low |
+| lp | in | high: low power, every mirrored current halved |
+| sleep | in | high: every current off, vg and vcas at vss |
 
-The trim and test pins are driven by lna_ctrl, a 3-wire serial register
-(rst_n, sclk, sdata, sload) that resets to code 8 with the test mode off. A
-frame is eight rising sclk edges with sload low, MSB first, then one with
-sload high that loads the register: bit 7 spare, bits 6:5 test_sel, bit 4
-test_en, bits 3:0 trim. The notes Control register and Place and route of
-lna_ctrl give the protocol, the testbench and the flow.
+The trim, test and mode pins are driven by lna_ctrl, a 3-wire serial register
+(rst_n, sclk, sdata, sload). A frame is sixteen rising sclk edges with sload
+low, MSB first, then one with sload high that loads the register. The
+outputs change only at that load edge.
+
+| Bits | Field | Reset |
+|---|---|---|
+| 15:9 | spare, driven out as written | 0 |
+| 8 | sleep | 0 |
+| 7 | lp | 0 |
+| 6:5 | test_sel | 0 |
+| 4 | test_en, forced low while sleep is set | 0 |
+| 3:0 | trim | 8 |
+
+The reset word 0x0008 gives code 8, the test mode off, high sensitivity and
+awake. The notes Control register and Place and route of lna_ctrl give the
+protocol, the testbench and the flow.
+
+## Modes
+
+| Mode | lp, sleep | What changes |
+|---|---|---|
+| high sensitivity | 0, 0 | every row of the specification |
+| low power | 1, 0 | six more pmos units in the ibias mirror's diode halve the dac, vcas and detector currents, so the code keeps its meaning |
+| sleep | x, 1 | the ibias pin is cut off from the mirror, the mirror's gate is pulled to vdd, vg and vcas are pulled to vss, and the start-up timer is rearmed |
+
+The code picked in high sensitivity is kept in low power. When sleep falls,
+the ibias current pulls the mirror's gate down from vdd in 150 to 200 ns, and
+the rearmed start-up timer shorts Rb for about 200 ns so that the gate of M1
+follows vg.
+
+MODES_TABLE
 
 ## Blocks
 
 | File | Contents |
 |---|---|
 | spice/lna_cascode.sp | M1 and the low-vt cascode M2, 72 fingers of 12.865/0.15 um each, one instance per finger; typed out by spice/lna_cascode.py |
-| spice/lna_bias.sp | ibias mirror, wide-swing replica at 1:36, vcas branch, detector sinks |
+| spice/lna_bias.sp | ibias mirror with its sleep switch and low-power units, wide-swing replica at 1:36, vcas branch, detector sinks, sleep pull-downs |
 | spice/lna_dac.sp | 4-bit dac of pmos units with its switch inverters |
 | spice/lna_core.sp | the three above, the drawn core |
 | spice/lna_det.sp | two-MIM tap of rfout, weak-inversion follower, 2 pF filter |
-| spice/lna_detref.sp | identical follower with no RF, and the switched vb generator fed from ibias |
+| spice/lna_detref.sp | identical follower with no RF, and the switched vb generator fed from the ibias mirror's gate |
 | spice/lna_mux.sp | four transmission gates with their decoder and enable |
-| spice/lna_startup.sp | power-on timer and a low-vt switch that shorts Rb while the supply comes up |
+| spice/lna_startup.sp | power-on timer, rearmed by sleep, and a low-vt switch that shorts Rb while the supply comes up or sleep falls |
 | spice/lna_top.sp | inductors (series R for Q 10, 10, 8), Rg, Rg2, Cin, Cout, Rb, vcas bypass, the counted s and d wiring |
 | spice/lna.sp | the cells and the top level, included by the benches |
 | layout/lna_core.py | the layout of lna_core, drawn with gdstk |
@@ -265,6 +298,7 @@ ff. Either check stops make with one line that names the wrong setting.
 | `make detect` | test-pin gain against S21 at 27 C, nominal and 10 mismatch samples | 11 min 24 s |
 | `make trim` | the trim procedure, then S21, S11 and NF at the picked code | 9 min 1 s |
 | `make model` | the Python model of errors and noise against the transistors | 38 s |
+| `make sleep` | supply current in sleep and the wake time | SLEEP_TIME |
 | `make ctrl` | lna_ctrl's testbench and reset test in Icarus, RTL and Yosys netlist | 1.5 s |
 | `make flow` | lna_ctrl placed and routed on sky130hd, timed at the slow and fast corners | 55 s |
 | `make test` | pytest, then `signoff run` on each configuration | see Results |

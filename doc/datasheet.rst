@@ -104,15 +104,18 @@ Typical is the tt figure, at code 8 where a row has several codes.
 .. include:: datasheet/characteristics.rst
 
 Supply power is specified on the typical die. In the CI run of the tables it
-is 14.90 mW at tt and code 8, and 14.08 to 15.23 mW over 10 mismatch samples
-of the typical die (mean 14.77 mW, sigma 0.34 mW), so 3 of the 10 samples draw
+is 14.88 mW at tt and code 8, and 14.23 to 15.80 mW over 10 mismatch samples
+of the typical die (mean 14.99 mW, sigma 0.51 mW), so 5 of the 10 samples draw
 more than 15 mW. The spread comes from the replica, the dac units and the
-mirror, which set M1's current. The current is not lowered to cover it,
-because the NF rows need it: NF at code 8 at ss (4.47 dB) holds 4.5 dB with
-the counted wiring only after M1's current was raised by three dac units, and
-each unit is worth about 15 mdB of NF there (design failures, section Noise
-figure with the counted wiring). A die whose current is high also reads a
-high gain at test and trims to a lower code, which lowers its current.
+mirror, which set M1's current, and from the bench's ibias source, a mirror of
+two kit nmos of 32/4 um that takes its own mismatch draw in each sample (the
+spread was 14.08 to 15.23 mW, sigma 0.34 mW, with an ideal source). The
+current is not lowered to cover it, because the NF rows need it: NF at code 8
+at ss (4.48 dB) holds 4.5 dB with the counted wiring only after M1's current
+was raised by three dac units, and each unit is worth about 15 mdB of NF there
+(design failures, section Noise figure with the counted wiring). A die whose
+current is high also reads a high gain at test and trims to a lower code,
+which lowers its current.
 
 Curves
 ------
@@ -244,20 +247,20 @@ other, so any supply change between them enters the shift unreduced.
    * - tt (1)
      - 27 C, 1.8 V
      - 0.403 V
-     - 0.033 V/V
-     - +0.000 dB
-     - +0.057 dB
+     - 0.050 V/V
+     - +0.001 dB
+     - +0.072 dB
    * - ss and ss_cold (1)
      - 27 C, 1.8 V
-     - 0.435 V
-     - 0.031 V/V
-     - -0.059 dB
+     - 0.433 V
+     - 0.050 V/V
+     - -0.060 dB
      -
    * - ff (1)
      - 27 C, 1.8 V
      - 0.365 V
-     - 0.031 V/V
-     - +0.054 dB
+     - 0.046 V/V
+     - +0.055 dB
      -
    * - ss (2)
      - 85 C, 1.62 V
@@ -277,6 +280,12 @@ other, so any supply change between them enters the shift unreduced.
      - 0.023 V/V
      -
      -
+
+In run 1 the bench's ibias comes from a kit nmos mirror, whose output
+current rises with the pin's voltage and so with the supply. This raised
+vdet's supply sensitivity at 27 C from 0.031 to 0.033 V/V with an ideal
+source to 0.046 to 0.050 V/V. The runs at the corners' own temperature and
+supply (2 to 4) were made with the ideal source.
 
 The gain error at tt is near zero by construction, because the detector
 constant is fitted there (``lna/procedure.py``). The row trim_read_error
@@ -305,7 +314,7 @@ points of the detect bench's deck at each corner with the devices listed by
 
 .. code-block:: sh
 
-   # run 1, the detect bench of the clean-clone CI run of commit c77826c
+   # run 1, the detect bench of the clean-clone CI run of commit d2ff013
    signoff run signoff/lna.toml
    # runs 2 to 4, at the corners' own temperature and supply, on the extracted
    # core before its final sizing, which left ibias and the detector sinks as

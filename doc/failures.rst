@@ -323,6 +323,28 @@ Detector reading moved by the supply
      # run 2, the first ibias-fed generator
      signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss --at temp=85 --at vdd=1.62
 
+Trim bench past signoff's time-out
+  The first clean-clone sign-off with the modes (commit 160446e) ended
+  SIGNOFF FAIL: the four trim runs had not finished after signoff's 30
+  minutes, so every row of the trim bench was not measured, and the spec
+  group took 69 minutes. The trim bench runs sixteen single-thread ngspice
+  runs of the procedure beside the eight jobs that signoff keeps going, and
+  the modes added the sleep bench, longer function runs and the low-power
+  runs to that load. The runs are bound by memory traffic on this machine:
+  one code of the procedure took 114 s of CPU alone and 200 s with eight
+  copies side by side. The trim bench now has ``minutes = 60``, and the sleep
+  case through the register reads its awake gain before the first frame,
+  which now sets sleep, so that it runs to 2.275 us instead of 3.125 us.
+  The clean-clone CI run of d2ff013 then ended SIGNOFF PASS for both
+  configurations in 73 minutes, with the trim runs done after 35 minutes.
+  That misses the plan's aim of 30 minutes on this machine.
+
+  .. code-block:: sh
+
+     # one code of the procedure's deck from the trim bench at ss, with num_threads 1,
+     # alone and then as eight copies at once, outside the repository
+     ngspice -b procedure0.sp
+
 Crossings
 ---------
 

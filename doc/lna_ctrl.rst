@@ -249,50 +249,48 @@ more than 2 % from its mean over the last 20 ns.
      - ss
    * - startup
      - at most 680 ns
-     - 207 ns
-     - not run
+     - 220 ns
+     - 227 ns
    * - function and function_typical
      - at least 10 dB
-     - 14.56 dB
-     - not run
+     - 14.16 dB
+     - 14.05 dB
    * - function_code, function_test_off
      - code 8, no test pin high
      - 8, 0
-     - not run
+     - 8, 0
    * - function_mode_off
      - lp and sleep low
      - 0
-     - not run
+     - 0
    * - function_follow
      - at least 0.5 dB
-     - +0.916 dB
-     - +0.920 dB
+     - +0.845 dB
+     - +0.855 dB
    * - function_follow_code
      - code 15
      - 15
      - 15
    * - settle_code_change
      - at most 500 ns
-     - 349 ns
-     - 448 ns
+     - 350 ns
+     - 444 ns
    * - function_sleep_current
      - at most 1 uA
-     - 0.061 uA
+     - 0.065 uA
      - tt only
    * - function_wake_gain
      - within 0.5 dB
-     - -0.003 dB
+     - -0.002 dB
      - tt only
 
-The tt figures are from ``signoff sim -j 2 signoff/lna.toml function --corner
-tt --schematic`` on commit 15ed4e2, which took 12 min 46 s of wall time for
-its three runs, and the ss figures from the run of code 15 alone (``--at
-code=15 --at stop=2.4e-6``) on the same sources. Both simulate lna_core as a
-schematic, because its layout does not yet hold the sleep and low-power
-devices. The sleep and wake run alone took 9 min 7 s at tt, so its two rows
-stand at tt only, and the sleep bench judges sleep and wake at every corner.
+The figures are from the clean-clone CI run of commit d2ff013, with lna_core
+extracted. The sleep and wake run is the longest function run, so its two
+rows stand at tt only, and the sleep bench judges sleep and wake at every
+corner.
 
-In that run the supply current falls below 1 uA within about 75 ns of the
-sleep frame's load edge, because the pull-downs empty the vcas bypass and cin
-in that time. After the wake frame's load edge the supply current and vg
-settle within 169 ns (``settle_wake_ns``, printed and not judged).
+In an earlier run on the schematic the supply current fell below 1 uA within
+about 75 ns of the sleep frame's load edge, because the pull-downs empty the
+vcas bypass and cin in that time. In the CI run, after the wake frame's load
+edge the supply current and vg settle within 184 ns (``settle_wake_ns``,
+printed and not judged).

@@ -43,9 +43,9 @@ start-up switch are schematics.
 
 Figures from `signoff run signoff/lna.toml` and `signoff run
 signoff/lna_core.toml`, run by `.ci/run` with an empty HOME in a clean clone of
-commit c77826c (`make test` took 21 min 49 s of wall time on 8 cores; the trim
-procedure is the slowest bench, about 13 minutes a corner with the corners
-side by side), worst over the four corners tt, ss (1.62 V, 85 C, res and cap
+commit d2ff013 (`.ci/run` took 73 min 12 s of wall time on 8 cores, of which
+signoff's spec group of lna took 70 min; the trim procedure is the slowest
+bench, 35 minutes a corner with the four corners side by side), worst over the four corners tt, ss (1.62 V, 85 C, res and cap
 high), ss_cold (1.62 V, -40 C) and ff (1.98 V, -40 C). Both runs end in
 SIGNOFF PASS, and `signoff/pending` is empty. The datasheet
 (`doc/datasheet.rst`) gives least, typical and greatest of every row from the
@@ -64,27 +64,27 @@ rows from Icarus and the OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21 with the picked code | at least 10 dB | 14.13 dB | ss | met |
-| S21 after trim less typical | within 1.5 dB | +0.67 dB | ff | met |
-| worst S11, 2.40 to 2.48 GHz | at most -7 dB | -13.8 dB | ff | met |
-| NF at 2.44 GHz with the picked code | at most 4.5 dB | 4.47 dB | ss (code 8) | met |
-| least k, 0.1 to 12 GHz, codes 0, 8, 15 | above 1 | 2.28 | ff, code 15 | met |
+| S21 with the picked code | at least 10 dB | 14.11 dB | ss | met |
+| S21 after trim less typical | within 1.5 dB | +0.69 dB | ff | met |
+| worst S11, 2.40 to 2.48 GHz | at most -7 dB | -13.9 dB | ff | met |
+| NF at 2.44 GHz with the picked code | at most 4.5 dB | 4.48 dB | ss (code 8) | met |
+| least k, 0.1 to 12 GHz, codes 0, 8, 15 | above 1 | 2.27 | ff, code 15 | met |
 | greatest abs(delta), same | below 1 | 0.990 | ss, code 0 | met |
 | f_k of the bare M1 | at most 2.4 GHz | 2.35 GHz | tt | met |
-| test-pin gain less S21, -30 dBm | within 1 dB | -0.059 dB | ss at 27 C | met |
-| the same over 10 mismatch samples | within 1 dB | -0.016 dB | tt at 27 C | met |
-| supply power, code 8 | at most 15 mW | 14.90 mW | tt | met |
+| test-pin gain less S21, -30 dBm | within 1 dB | -0.060 dB | ss at 27 C | met |
+| the same over 10 mismatch samples | within 1 dB | +0.010 dB | tt at 27 C | met |
+| supply power, code 8 | at most 15 mW | 14.88 mW | tt | met |
 | gain of the whole circuit from power-up, code 8 loaded by lna_ctrl, tt | at least 10 dB | 14.16 dB | tt | met |
-| the same at every corner | at least 10 dB | 14.07 dB | ss | met |
-| model S21 less transistors | within 0.5 dB | -0.0009 dB | ss | met |
+| the same at every corner | at least 10 dB | 14.05 dB | ss | met |
+| model S21 less transistors | within 0.5 dB | -0.0009 dB | tt | met |
 | register bench failures | 0 | 0 | RTL and Yosys netlist | met |
 | outputs unknown after reset | 0 | 0 | RTL and Yosys netlist | met |
 | violations after detailed routing | 0 | 0 | flow | met |
-| setup slack, slow and fast, 5 % derate | at least 0 ns | 28.07 ns | slow | met |
-| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.101 ns | fast | met |
-| S21 at code 8, lna_core's own configuration | at least 10 dB | 14.13 dB | ss | met |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | 27.83 ns | slow | met |
+| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.098 ns | fast | met |
+| S21 at code 8, lna_core's own configuration | at least 10 dB | 14.11 dB | ss | met |
 | NF at tt (stretch) | at most 3 dB | 3.50 dB | tt | missed, gates nothing |
-| IIP3 of the model (stretch) | at least -10 dBm | +3.0 dBm | ss_cold | met |
+| IIP3 of the model (stretch) | at least -10 dBm | +2.7 dBm | ss_cold | met |
 
 lna_core's own configuration passes DRC (KLayout and Magic's full rules), LVS
 and extraction. All four planted faults are caught: the vcas bypass drawn 5 by
@@ -97,37 +97,54 @@ The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21 at code 8 before trim | at least 12.5 dB | 14.13 dB | ss | met |
-| NF at code 8 before trim | at most 4.5 dB | 4.47 dB | ss | met |
-| NF with M1 as one instance (stretch) | at most 4.5 dB | 4.63 dB | ss | missed, a pessimistic bound |
+| S21 at code 8 before trim | at least 12.5 dB | 14.11 dB | ss | met |
+| NF at code 8 before trim | at most 4.5 dB | 4.48 dB | ss | met |
+| NF with M1 as one instance (stretch) | at most 4.5 dB | 4.64 dB | ss | missed, a pessimistic bound |
 | worst S22, 2.40 to 2.48 GHz, codes 0, 8, 15 | at most -10 dB | -12.0 dB | ff, code 15 | met |
-| largest trim step read by the procedure | at most 0.5 dB | 0.29 dB | ss_cold | met |
+| largest trim step read by the procedure | at most 0.5 dB | 0.29 dB | ss | met |
 | read gain less S21 at the picked code, 27 C, 1.8 V | within 0.5 dB | -0.090 dB | ss | met |
-| test-pin gain less S21 with vdd stepped 2 mV between the reads | within 1 dB | +0.057 dB | tt at 27 C | met |
-| vds of M1 at codes 0 and 15 | at least 0.35 V | 0.410 V | ss, code 15 | met |
+| test-pin gain less S21 with vdd stepped 2 mV between the reads | within 1 dB | +0.072 dB | tt at 27 C | met |
+| vds of M1 at codes 0 and 15 | at least 0.35 V | 0.409 V | ss, code 15 | met |
 | the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.387 V | code 15 | met |
-| vdd less vg, vdd less vcas | at least 0.3 V | 0.791 V, 0.343 V | ss_cold | met |
-| settling after the supply ramp | at most 680 ns | 246 ns | ss_cold | met |
-| code and test pins after lna_ctrl's frame of code 8 | code 8, test pins low | 8, none high | every corner | met |
+| vdd less vg, vdd less vcas | at least 0.3 V | 0.792 V, 0.345 V | ss_cold | met |
+| settling after the supply ramp | at most 680 ns | 309 ns | ss_cold | met |
+| code, test and mode pins after lna_ctrl's frame of code 8 | code 8, the rest low | 8, none high | every corner | met |
 | gain change after a frame of code 15 | at least 0.5 dB | +0.68 dB | ff | met |
 | code after a frame of code 15 | code 15 | 15 | every corner | met |
 | settling after the load edge of that frame | at most 500 ns | 444 ns | ss | met |
+| supply current in sleep, through lna_ctrl | at most 1 uA | 0.065 uA | tt | met |
+| gain after wake less gain before sleep, through lna_ctrl | within 0.5 dB | -0.002 dB | tt | met |
+| supply current in sleep | at most 1 uA | 0.066 uA | tt | met |
+| the same at ff, 85 C, 1.98 V, test_en low and high | at most 10 uA | 0.865 uA | test_en high | met |
+| wake time, current within 2 % and gain within 0.5 dB | at most 1 us | 705 ns | ff | met |
+| S21 in low power with the picked code | at least 10 dB | 11.05 dB | ss_cold | met |
+| worst S11 in low power, 2.40 to 2.48 GHz | at most -10 dB | -12.4 dB | ff | met |
+| NF in low power with the picked code | at most 6 dB | 5.40 dB | ss | met |
+| least k and greatest abs(delta) in low power, codes 0, 8, 15 | above 1, below 1 | 3.23, 0.990 | ff, ss | met |
+| supply power in low power, code 8 | at most 8 mW | 7.91 mW | tt | met |
+| vds of M1 in low power at codes 0 and 15 | at least 0.35 V | 0.376 V | ss, code 15 | met |
+| the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.359 V | code 15 | met |
 | model NF less .noise | within 0.05 dB | +0.011 dB | ss | met |
-| largest step of the model's S21 | at most 0.5 dB | 0.30 dB | ss_cold | met |
-| model S21 less transistors at codes 3 and 12 | within 0.5 dB | -0.0008 dB | ss_cold | met |
-| S21 at code 8, 10 mismatch samples | at least 10 dB | 13.93 dB | tt | met |
-| mean less and plus 3 sigma of the same | 13.33 to 15.84 dB | 13.84 to 14.43 dB | tt | met |
-| smallest and largest dac step, 10 samples | 0.5 to 1.5 LSB | 0.85, 1.12 LSB | tt | met |
-| k and abs(delta) with test_en high, code 8 | above 1, below 1 | 2.54, 0.990 | ff, ss | met |
+| largest step of the model's S21 | at most 0.5 dB | 0.31 dB | ss_cold | met |
+| model S21 less transistors at codes 3 and 12 | within 0.5 dB | -0.0010 dB | ss | met |
+| model S21 less transistors in low power, code 8 | within 0.5 dB | -0.0006 dB | tt | met |
+| largest step of the model's S21 in low power | at most 0.5 dB | 0.41 dB | ss_cold | met |
+| S21 at code 8, 10 mismatch samples | at least 10 dB | 13.99 dB | tt | met |
+| mean less and plus 3 sigma of the same | 13.33 to 15.84 dB | 13.80 to 14.66 dB | tt | met |
+| smallest and largest dac step, 10 samples | 0.5 to 1.5 LSB | 0.88, 1.21 LSB | tt | met |
+| k and abs(delta) with test_en high, code 8 | above 1, below 1 | 2.53, 0.990 | ff, ss | met |
 | change of S21 with test_en high | within 0.2 dB | +0.002 dB | ss_cold | met |
 | f_k at every corner (stretch) | at most 2.4 GHz | 2.70 GHz | ff | missed, gates nothing |
-| supply power at tt, 10 mismatch samples (stretch) | at most 15 mW | 15.23 mW | tt | missed, 3 of 10 samples above |
+| f_k at the low-power operating point (stretch) | at most 2.4 GHz | 2.32 GHz | tt | met |
+| supply power in low power at every corner (stretch) | at most 8 mW | 7.93 mW | ff | met |
+| supply power at tt, 10 mismatch samples (stretch) | at most 15 mW | 15.80 mW | tt | missed, 5 of 10 samples above |
 
 The trim procedure picks code 8 at tt, ss and ss_cold and code 11 at ff. f_k
 of the bare M1 is held to 2.4 GHz at tt, where the specification states it.
 At ff (res low, -40 C) it reads 2.70 GHz, while the amplifier's least k there
-is above 2. Supply power at tt is 14.90 mW on the nominal die and 14.08 to
-15.23 mW over 10 mismatch samples (sigma 0.34 mW). The specification bounds
+is above 2. Supply power at tt is 14.88 mW on the nominal die and 14.23 to
+15.80 mW over 10 mismatch samples (sigma 0.51 mW), which includes the
+mismatch of the bench's ibias mirror (0.34 mW sigma with an ideal source). The specification bounds
 the typical die, and the NF rows cannot give up the current (datasheet,
 section Electrical characteristics). The model's IIP3 keeps only the core's
 own third-order term, and two-tone transients at tt read 1.4 dB above it (the
@@ -184,7 +201,26 @@ the ibias current pulls the mirror's gate down from vdd in 150 to 200 ns, and
 the rearmed start-up timer shorts Rb for about 200 ns so that the gate of M1
 follows vg.
 
-MODES_TABLE
+| Parameter | Mode | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| supply current, code 8 | high sensitivity | 8.27 mA | 8.98 mA | 6.49 mA | 7.51 mA |
+| | low power | 4.39 mA | 4.76 mA | 3.46 mA | 4.01 mA |
+| S21, picked code | high sensitivity | 14.19 dB | 14.11 dB | 14.26 dB | 14.86 dB |
+| | low power | 11.25 dB | 11.08 dB | 11.05 dB | 12.51 dB |
+| worst S11, 2.40 to 2.48 GHz | high sensitivity | -15.0 dB | -16.6 dB | -15.8 dB | -13.9 dB |
+| | low power | -13.3 dB | -15.2 dB | -14.0 dB | -12.4 dB |
+| NF, picked code | high sensitivity | 3.50 dB | 4.48 dB | 3.05 dB | 2.29 dB |
+| | low power | 4.29 dB | 5.40 dB | 3.76 dB | 2.75 dB |
+| least k, codes 0, 8, 15 | high sensitivity | 2.54 | 2.72 | 2.35 | 2.27 |
+| | low power | 3.99 | 4.68 | 3.95 | 3.23 |
+| supply current | sleep | 0.066 uA | 0.098 uA | 0.050 uA | 0.046 uA |
+| wake time | sleep | 211 ns | 169 ns | 303 ns | 705 ns |
+
+The table is from the same CI run. At ff, 85 C and 1.98 V the sleep current
+is 0.78 uA with test_en low and 0.86 uA with it high. The sleep current at
+ss, ss_cold and ff and the wake time come from the sleep bench's wake runs,
+whose only judged figure there is the wake time. The datasheet's section
+Modes gives the same table and the curves of both modes.
 
 ## Blocks
 
@@ -234,10 +270,11 @@ leaves the switch open, and the gate then settles through Rb alone in about
 extract` runs `signoff extract signoff/lna_core.toml`, which checks the layout
 against `spice/lna_core.sp` and writes the extracted netlist. Every bench of
 `signoff/lna.toml` simulates that netlist in place of lna_core's schematic.
-The cell is 105 by 114 um: the cascode in twelve groups of stacked pairs with
+The cell is 119 by 120 um: the cascode in twelve groups of stacked pairs with
 tap strips between them and the replica between the sixth and seventh groups,
-a row of bias and switch devices, and the dac's units in a common-centroid
-array at the top. The notes Layout give the placement, the gate paths and the
+a row of bias, switch, sleep and inverter devices, and the pmos units of the
+mirror's diode, its low-power units and the dac in a common-centroid array at
+the top. The notes Layout give the placement, the gate paths and the
 extraction's limits.
 
 ![lna_core](doc/lna_core_layout.png)
@@ -298,7 +335,7 @@ ff. Either check stops make with one line that names the wrong setting.
 | `make detect` | test-pin gain against S21 at 27 C, nominal and 10 mismatch samples | 11 min 24 s |
 | `make trim` | the trim procedure, then S21, S11 and NF at the picked code | 9 min 1 s |
 | `make model` | the Python model of errors and noise against the transistors | 38 s |
-| `make sleep` | supply current in sleep and the wake time | SLEEP_TIME |
+| `make sleep` | supply current in sleep and the wake time, with the hot runs of sleep_current_hot | not timed |
 | `make ctrl` | lna_ctrl's testbench and reset test in Icarus, RTL and Yosys netlist | 1.5 s |
 | `make flow` | lna_ctrl placed and routed on sky130hd, timed at the slow and fast corners | 55 s |
 | `make test` | pytest, then `signoff run` on each configuration | see Results |
@@ -318,7 +355,7 @@ another corner, and `make ctrl` and `make flow` always run at tt.
 `make drc` and `make extract` run signoff's checks of lna_core into
 `build/check`, so that the last sign-off run in `build/signoff` stays for the
 datasheet. Each prints one line a check, for example `lvs on lna_core: pass
-(178 devices and 17 ports match)`, and fails unless the check passed. `make
+(188 devices and 20 ports match)`, and fails unless the check passed. `make
 trim` prints a line for each code (code, shift in mV, read gain in dB) with the
 picked code marked, then the picked code's read gain against G_typ and
 signoff's verdict on each trim row.
@@ -331,13 +368,19 @@ follows `make test`, and without both runs it stops and asks for `make test`.
 
 `signoff/pending`, which CI prints, is empty: every row, cell and fault of the
 specification is built and met. Four stretch rows are missed and gate
-nothing: NF at tt (3.50 dB against 3 dB), NF with M1 as one instance (4.63 dB
+nothing: NF at tt (3.50 dB against 3 dB), NF with M1 as one instance (4.64 dB
 at ss), f_k at ff (2.70 GHz) and supply power over 10 mismatch samples at tt
-(up to 15.23 mW). The extraction carries no wiring resistance. The s and d
+(up to 15.80 mW, with the bench's ibias mirror drawing its own mismatch). The extraction carries no wiring resistance. The s and d
 paths are carried as the hand count of the layout notes (0.260 and
 0.373 ohm), and a scratch extraction with resistance reads 0.588 and
 0.788 ohm, for NF at ss 0.11 dB higher (Layout, section Resistance
-cross-check). The low-power and sleep modes of the plan are not built yet.
-The flow's own `make lvs` fails as installed on a cell of the platform's
+cross-check). lna_det, lna_detref, lna_mux and lna_startup are still
+schematics, and are drawn in the next issue.
+
+CI took 73 minutes on this machine, against the aim of 30: the procedure's
+sixteen runs and the other benches are bound by memory traffic here (one code
+of the procedure took 114 s alone and 200 s with eight copies side by side),
+so the trim bench may run 60 minutes (design failures, section Trim bench past
+signoff's time-out). The flow's own `make lvs` fails as installed on a cell of the platform's
 netlist, so the routed lna_ctrl is checked by the router's DRC count and by
 timing alone (the notes Place and route of lna_ctrl).

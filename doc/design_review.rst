@@ -377,7 +377,7 @@ the row or run that covers it.
        less than exactly (its source wiring and Ls degenerate it less at
        half the current). vds of M1 at ff, 85 C, 1.62 V, code 15 is 0.359 V
        against 0.35 V, and the worst S11 in band at ff is -12.4 dB with the
-       picked code 11 and -10.3 dB at code 0.
+       picked code 11 and -11.4 dB at code 0 (sparams bench, lp high).
      - low
      - None. The rows hold, with the margins stated in the datasheet's modes
        table. More low-power units would break the halving that keeps the

@@ -72,13 +72,18 @@ def limit_text(row):
     return ""
 
 
+def corner_of(where):
+    """The corner that a value's place in a run names first, as in "tt code=8" or "tt, 3sigma"."""
+    return where.split()[0].rstrip(",")
+
+
 def spread(entries):
     """Least, typical and greatest of a row's figures over the corners.
 
     Typical is the tt figure, at code 8 where the row has several codes.
     """
     values = [value for _, value in entries]
-    typical = [value for where, value in entries if where.split()[0].rstrip(",") == "tt"]
+    typical = [value for where, value in entries if corner_of(where) == "tt"]
     at_code8 = [value for where, value in entries if where.split()[0] == "tt" and "code=8" in where.split()]
     typical = at_code8 or typical
     return min(values), (typical[0] if len(typical) == 1 else None), max(values)
@@ -135,7 +140,7 @@ def corner_values(build):
     for name, entries in read_values(build / "lna" / "spec" / "values.csv").items():
         row = rows.get(name, {})
         for where, value in entries:
-            corner = where.split()[0].rstrip(",")
+            corner = corner_of(where)
             kept = by_corner.setdefault(name, {}).get(corner)
             worse = kept is None or ("min" in row and value < kept) or ("max" in row and "min" not in row and value > kept)
             if worse:

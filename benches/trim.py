@@ -4,17 +4,31 @@ from concurrent.futures import ThreadPoolExecutor
 from lna import detector, noise, stability, trim
 from lna.bench import NOISE_BODY, SPARAMS_BODY, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
-from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, TONE_DBM
+from lna.procedure import (
+    DETECTOR_CONSTANT,
+    G_TYP_DB,
+    PROCEDURE_TEMP_C,
+    PROCEDURE_VDD,
+    READ_END_NS,
+    READ_NS,
+    TONE_DBM,
+    TONE_OFF_READ_NS,
+    TONE_START_NS,
+)
 
 # the codes run as this many single-thread ngspice runs side by side, a block of codes each
 WORKERS = 4
 
+# the tester's die is fed the documented bias current, not the benches' mirror
+IBIAS = "ibias_documented"
 
-# production procedure: per code, tone off then tone on, read at atest
+
+# production procedure: per code, tone off then tone on, read at atest once settled
 def procedure_deck(codes, vref):
     emf = 2 * detector.incident_peak(TONE_DBM)
+    stop = TONE_START_NS + READ_END_NS
     body = f"""vtest_en test_en 0 {{vdd}}
-vtone src 0 dc 0 sin(0 {emf:.6g} 2.44e9 20n)
+vtone src 0 dc 0 sin(0 {emf:.6g} 2.44e9 {TONE_START_NS}n)
 rsource src rfin 50
 rload rfout 0 50
 .options method=trap reltol=1e-5
@@ -23,9 +37,9 @@ rload rfout 0 50
 while code_value < {codes[-1] + 1}
   alterparam code = $&code_value
   reset
-  tran 20p 170n 0 20p
-  meas tran tone_off avg v(atest) from=5n to=20n
-  meas tran tone_on avg v(atest) from=145n to=170n
+  tran 20p {stop}n 0 20p
+  meas tran tone_off avg v(atest) from={TONE_OFF_READ_NS[0]}n to={TONE_OFF_READ_NS[1]}n
+  meas tran tone_on avg v(atest) from={stop - READ_NS}n to={stop}n
   let shift_uv = (tone_on - tone_off)*1e6
   let points = length(time)
   echo "reading $&code_value $&tone_off $&shift_uv $&points"
@@ -40,7 +54,8 @@ op
 let vref_reading = v(atest)
 echo "vref $&vref_reading"
 """
-    return deck(f"trim procedure at 27 C and 1.8 V, codes {codes[0]} to {codes[-1]}", body, control, temp_c=PROCEDURE_TEMP_C, vdd=PROCEDURE_VDD)
+    title = f"trim procedure at 27 C and 1.8 V, codes {codes[0]} to {codes[-1]}"
+    return deck(title, body, control, temp_c=PROCEDURE_TEMP_C, vdd=PROCEDURE_VDD, ibias=IBIAS)
 
 
 def readings():
@@ -70,14 +85,14 @@ def readings():
 # the same sweep as the one that gave G_typ, so that S21 is read off it the same way
 def sparams(name, title, code, temp_c=None, vdd=None, lp=0):
     control = f"sp lin 240 0.1e9 12e9\nlet Rbase = 50\nwrs2p {name}.s2p\nsp lin 17 2.40e9 2.48e9\nlet Rbase = 50\nwrs2p {name}_band.s2p"
-    ngspice(name, deck(title, SPARAMS_BODY, control, code, temp_c=temp_c, vdd=vdd, lp=lp))
+    ngspice(name, deck(title, SPARAMS_BODY, control, code, temp_c=temp_c, vdd=vdd, lp=lp, ibias=IBIAS))
     in_band = stability.read_touchstone(run_folder() / f"{name}_band.s2p")
     return stability.summary(*stability.read_touchstone(run_folder() / f"{name}.s2p"), in_band=in_band)
 
 
 def noise_figure(name, title, code, lp=0):
     control = f"noise v(rfout) vsource lin 1 2.44e9 2.44e9 1\nprint onoise_spectrum onoise_rsource > {name}.txt"
-    ngspice(name, deck(title, NOISE_BODY, control, code, lp=lp))
+    ngspice(name, deck(title, NOISE_BODY, control, code, lp=lp, ibias=IBIAS))
     return noise.noise_figure_db(*noise.read_densities(run_folder() / f"{name}.txt"), corner_temp_c())
 
 
@@ -98,15 +113,18 @@ def main():
     print(f"step_max_db = {result.largest_step_db:.4f}")
 
     # picked code at the corner, at the procedure's temperature and supply on the corner's process, and in low power
-    with ThreadPoolExecutor(max_workers=5) as pool:
+    # and the code below it, which a read one step low would pick
+    below = max(result.code - 1, trim.CODES[0])
+    with ThreadPoolExecutor(max_workers=6) as pool:
         trimmed = pool.submit(sparams, "trimmed", "s-parameters with the picked code", result.code)
         procedure = pool.submit(
             sparams, "procedure_sp", "s-parameters with the picked code at 27 C and 1.8 V", result.code, PROCEDURE_TEMP_C, PROCEDURE_VDD
         )
         noise_run = pool.submit(noise_figure, "noise", "noise figure with the picked code", result.code)
+        below_noise = pool.submit(noise_figure, "noise_below", "noise figure with the code below the picked one", below)
         low_power = pool.submit(sparams, "low_power", "s-parameters with the picked code in low power", result.code, lp=1)
         low_power_noise = pool.submit(noise_figure, "low_power_noise", "noise figure with the picked code in low power", result.code, lp=1)
-        figures, procedure_sp, nf_db = trimmed.result(), procedure.result(), noise_run.result()
+        figures, procedure_sp, nf_db, nf_below_db = trimmed.result(), procedure.result(), noise_run.result(), below_noise.result()
         low_power_sp, lp_nf_db = low_power.result(), low_power_noise.result()
 
     print(f"code = {result.code}")
@@ -114,6 +132,8 @@ def main():
     print(f"s21_error_db = {figures['s21_db'] - G_TYP_DB:.4f}")
     print(f"s11_max_db = {figures['s11_max_db']:.4f}")
     print(f"nf_db = {nf_db:.4f}")
+    print(f"code_below = {below}")
+    print(f"nf_below_db = {nf_below_db:.4f}")
     print(f"s21_procedure_db = {procedure_sp['s21_db']:.4f}")
     print(f"read_error_db = {result.gain_db - procedure_sp['s21_db']:.4f}")
     print(f"lp_s21_db = {low_power_sp['s21_db']:.4f}")

@@ -49,11 +49,15 @@ def corner_temp_c():
     return float(os.environ["SIGNOFF_TEMP"])
 
 
-def deck(title, body, control, code=8, cells=None, temp_c=None, vdd=None, stimulus=STIMULUS, lp=0):
+def deck(title, body, control, code=8, cells=None, temp_c=None, vdd=None, stimulus=STIMULUS, lp=0, ibias="ibias_source"):
     """A deck of the whole lna: signoff's header, the cells (signoff's netlist unless given), the top level.
 
-    A block bench passes BIAS_AND_TRIM as the stimulus and places its blocks in the body.
+    A block bench passes BIAS_AND_TRIM as the stimulus and places its blocks in the body. ibias names
+    the subcircuit of benches/ibias.sp that sinks the bias current.
     """
+    if "xibias ibias ibias_source" not in stimulus:
+        raise ValueError("the stimulus places no ibias_source")
+    stimulus = stimulus.replace("xibias ibias ibias_source", f"xibias ibias {ibias}")
     cells = cells or [f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", *cells]
     lines += [f".include {ROOT}/spice/lna_top.sp", f".include {ROOT}/benches/ibias.sp"]

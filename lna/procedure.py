@@ -15,3 +15,11 @@ G_TYP_DB = 14.174
 TONE_DBM = -30.0
 PROCEDURE_TEMP_C = 27.0
 PROCEDURE_VDD = 1.8
+
+# a code's reads: atest with the tone off over 5 to 20 ns, then the tone from
+# 20 ns, and atest once it has settled, over the READ_NS that end READ_END_NS
+# after the tone starts
+TONE_START_NS = 20
+TONE_OFF_READ_NS = (5, 20)
+READ_END_NS = 500
+READ_NS = 25

@@ -30,14 +30,14 @@ xlna vdd 0 rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 
 
 .options method=trap reltol=1e-5
 .save v(atest) v(rfout) v(xlna.vdet)
-.tran 20p 520n 0 20p
+.tran 20p 170n 0 20p
 
 * reads in the production procedure's windows, the tone-on read once atest has settled
 .control
 run
 meas tran tone_off avg v(atest) from=5n to=20n
-meas tran tone_on avg v(atest) from=495n to=520n
-meas tran rfout_pp pp v(rfout) from=495n to=520n
+meas tran tone_on avg v(atest) from=145n to=170n
+meas tran rfout_pp pp v(rfout) from=145n to=170n
 print tone_off tone_on rfout_pp > detect.txt
 
 * vdet of the tone-off state at two supplies 10 mV apart

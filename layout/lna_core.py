@@ -385,7 +385,7 @@ RISE_ROWS = (0.28, 0.64)
 # g2 from the upper bus down the middle of the row over the replica, under the g1 bus in second metal
 TRUNK = 4.4
 # finger width of M1, M2 and their replica, the same as spice/lna_cascode.py's
-FINGER = 12.865
+FINGER = 12.75
 # half-widths of the s riser below the g1 stacks, beside a d drop and beside a tap strip
 RISER_WIDE = 0.5
 RISER_END = 0.3
@@ -661,13 +661,13 @@ ROW = [
     ("tap", "p", 4.0),
     ("xmnd", "n", 2, 4.0, 2.0, ["vss", "nd", "vss"], "nd", False),
     ("xmndoff", "n", 1, 0.42, 0.15, ["nd", "vss"], "test_en_b", False),
-    ("xms1", "n", 2, 4.0, 2.0, ["vss", "ns1", "vss"], "nd", False),
+    ("xms1", "n", 2, 12.0, 2.0, ["vss", "ns1", "vss"], "nd", False),
     ("xmsw1", "n", 1, 4.0, 0.15, ["ns1", "idet"], "test_en", False),
     ("tap", "p", 4.0),
     ("xnpg", "n", 1, 1.0, 0.15, ["vg", "vss"], "sleep", False),
     ("xnpc", "n", 1, 1.0, 0.15, ["vcas", "vss"], "sleep", False),
     ("corridor",),
-    ("xms2", "n", 2, 4.0, 2.0, ["vss", "ns2", "vss"], "nd", False),
+    ("xms2", "n", 2, 12.0, 2.0, ["vss", "ns2", "vss"], "nd", False),
     ("xmsw2", "n", 1, 4.0, 0.15, ["ns2", "idetref"], "test_en", False),
     ("xni", "n", 1, 0.5, 0.15, ["test_en_b", "vss"], "test_en", False),
     ("xnis", "n", 1, 0.5, 0.15, ["sleep_b", "vss"], "sleep", False),

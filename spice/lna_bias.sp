@@ -20,11 +20,11 @@ xp0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd
 xp0lp nlp pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xplp pbias lp_b nlp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica of the cascode pair at 1:36 (2 fingers of 12.865 um each), fed by
+* replica of the cascode pair at 1:36 (2 fingers of 12.75 um each), fed by
 * the dac at vg. m1r's gate is tied to m2r's drain, so vds of m1r is set
 * by vcas exactly as for m1, and m1 copies m1r's current at every code
-xm1r xr vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=25.73 nf=2 ad=3.7309 as=7.4617 pd=26.31 ps=52.62
-xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=25.73 nf=2 ad=3.7309 as=7.4617 pd=26.31 ps=52.62
+xm1r xr vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=25.5 nf=2 ad=3.6975 as=7.395 pd=26.08 ps=52.16
+xm2r vg vcas xr vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=25.5 nf=2 ad=3.6975 as=7.395 pd=26.08 ps=52.16
 
 * vcas branch: vcas sits one low-vt diode above m2c's source. m2c is 8
 * fingers of m2 near a ninth of m2's current density, so vcas less vgs of m2
@@ -40,14 +40,15 @@ xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=104 nf=8 ad=15.08 as=
 xrc xc xk vss sky130_fd_pr__res_high_po w=2.85 l=1.01
 xmk xk xk vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
-* detector bias: 10 uA into an nmos diode, mirrored into one sink per follower
+* detector bias: 10 uA into an nmos diode, mirrored at 1:3 into one sink per follower.
+* 30 uA a follower settles the test pin within the procedure's read
 xpd nd0 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpden nd test_en_b nd0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmndoff nd test_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms1 ns1 nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xms1 ns1 nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xmsw1 idet test_en ns1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms2 ns2 nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xms2 ns2 nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xmsw2 idetref test_en ns2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * test_en inverter

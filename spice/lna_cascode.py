@@ -3,7 +3,7 @@
 from pathlib import Path
 
 FINGERS = 72
-FINGER_UM = 12.865
+FINGER_UM = 12.75
 LENGTH_UM = 0.15
 # a finger owns half of each diffusion strip beside it: 0.29 um where s or d
 # is contacted, 0.415 um for the bare x strip, which the spacing of the lvt
@@ -42,8 +42,8 @@ def netlist():
         "* lna_cascode: input device and cascode",
         "* typed out by spice/lna_cascode.py, edit that script and run it again",
         "",
-        "* input device, 72 fingers of 12.865/0.15 um with two poly contacts at one end",
-        "* of each finger. 12.865 um puts f_k of the bare device near 2.35 GHz at tt with",
+        "* input device, 72 fingers of 12.75/0.15 um with two poly contacts at one end",
+        "* of each finger. 12.75 um puts f_k of the bare device near 2.38 GHz at tt with",
         "* the contacts counted in Rg, and the count sets Cg near 1.2 pF for the match.",
         "* Written one instance per finger because the kit gives every instance its",
         "* own 50 ohm body network, and the extraction writes one device per stripe",

@@ -9,16 +9,18 @@ Xcdet3 gate rfout sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 Xcdet4 gate rfout sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 Xcdet5 gate rfout sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
-* tap shunt leg, one unit, over six times the follower gate so the mim corners barely move the ratio
+* tap shunt leg, one unit, about twice the follower gate, so a mim corner of 10 % moves the ratio under 0.7 %
 Xcsh gate vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
-* gate bias, 50 kohm is far above the 100 ohm of the tap at 2.44 GHz and lets the gate follow vb within 1 us
-Xrbias vb gate vss sky130_fd_pr__res_high_po W=0.35 L=53
+* gate bias, about 6 kohm, still far above the 100 ohm of the tap at 2.44 GHz. With the stiff vb it lets
+* the kick that the tone's onset gives the gate decay with about 20 ns, well before the procedure's read
+Xrbias vb gate vss sky130_fd_pr__res_high_po W=0.35 L=5.3
 
-* follower, W/L of 200 keeps 10 uA in weak inversion with only 16 fF of gate
-Xmfollow vdd gate vdet vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* follower, W/L of 600 keeps 30 uA in weak inversion. 30 uA charges the filter and atest's 5 pF fast
+* enough that the read settles within 0.001 dB 150 ns after the tone starts
+Xmfollow vdd gate vdet vss sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
 
-* output filter, 2 pF against the 4 kohm follower output holds the carrier ripple near 0.3 mV with an 8 ns time constant
+* output filter, 2 pF holds the carrier ripple near 2 mV peak to peak at vdet and under 0.1 mV at atest
 Xcfilt vdet vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * estimated wire load

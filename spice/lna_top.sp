@@ -10,7 +10,7 @@ r1 m b {6.2832*2.44e9*lval/q}
 
 * gate resistance of m1, shared with the device bench
 .subckt lna_gate_m1 a b
-xr a b sky130_fd_pr__res_generic_po w=10 l=4.398
+xr a b sky130_fd_pr__res_generic_po w=10 l=4.3624
 .ends lna_gate_m1
 
 .subckt lna vdd vss rfin rfout ibias trim0 trim1 trim2 trim3 test_en test_sel0 test_sel1 atest lp sleep
@@ -23,15 +23,10 @@ xcin rfin n1 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xlg n1 n2 lna_inductor lval=2.5n q=10
 xls sl vss lna_inductor lval=0.3n q=10
 
-* gate resistance of m1 and m2 as drawn resistors, so they follow the res
-* corner and make noise. m1: 72 fingers of 12.865/0.15 um contacted at one
-* end, channel poly 48.2*12.865/(3*0.15)/72 = 19.14 ohm, plus the drawn gate
-* path of two poly contacts per finger, head poly, li, vias and the g1 bus
-* (2.16 ohm), 21.30 ohm in all. m2: contacted at both ends,
-* 48.2*12.865/(12*0.15)/72 = 4.78 ohm plus its top and bottom paths (3.10 and
-* 3.43 ohm) in parallel, 6.41 ohm
+* gate resistance of m1 and m2, counted in the layout notes (21.13 and
+* 6.37 ohm), as drawn resistors so they follow the res corner and make noise
 xrg n2 g1 lna_gate_m1
-xrg2 vcas g2 sky130_fd_pr__res_generic_po w=10 l=1.309
+xrg2 vcas g2 sky130_fd_pr__res_generic_po w=10 l=1.3012
 
 * gate bias feed, 10 kohm is well above the 50 ohm input
 xrb vg n2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1

@@ -144,8 +144,7 @@ of the detect bench at each corner with -30 dBm at rfin.
 The fundamental and third-order output of the Python model against the
 available power per tone at the four corners, with the small-signal lines
 carried on to the intercept. The model keeps only the core's own third-order
-term. Two-tone transients of the whole amplifier at tt read 1.4 dB above the
-model (Model, section Third-order intercept).
+term (Model, section Third-order intercept).
 
 .. image:: datasheet/iip3.png
 

@@ -383,3 +383,10 @@ the row or run that covers it.
        table. More low-power units would break the halving that keeps the
        code's meaning.
      - rows ``lp_power``, ``lp_m1_vds_hot``, ``lp_s11``
+   * - R44
+     - A supply returning within tens of microseconds finds the start-up
+       timer charged, so settling exceeds 680 ns at tt and ss_cold.
+     - low
+     - None. The start-up row and README state its condition: a supply from
+       0 V, timer discharged.
+     - row ``startup``

@@ -220,13 +220,10 @@ open-circuit voltage,
 The figure keeps only the core's own third-order term. It leaves out the
 loop's feedback on the third-order product and the second-order term
 (:math:`a_2` = 0.49 A/V\ :sup:`2` against :math:`a_1` = 0.102 A/V at tt)
-mixing through Ls and the input network. Scratch two-tone transients of the
-whole lna at tt, tones at 2.42 and 2.46 GHz and products at 2.38 and 2.50 GHz
-over a 50 ns window after 30 ns, read +6.7 dBm with -30 dBm a tone and
-+6.6 dBm with -20 dBm, against +5.3 dBm from the model, so the model reads
-1.4 dB low there. The datasheet curves of the fundamental and the third-order
-output assume the slope of 3 that the two-tone runs show up to -20 dBm; at
--10 dBm a tone the gain is 0.9 dB compressed.
+mixing through Ls and the input network. No two-tone transient of the
+present netlist is recorded beside it. The datasheet curves of the
+fundamental and the third-order output are the small-signal lines of slope 1
+and 3 carried on to the intercept.
 
 Detector error
 ~~~~~~~~~~~~~~

@@ -107,7 +107,7 @@ The project's own rows in the same run:
 | vds of M1 at codes 0 and 15 | at least 0.35 V | 0.409 V | ss, code 15 | met |
 | the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.387 V | code 15 | met |
 | vdd less vg, vdd less vcas | at least 0.3 V | 0.792 V, 0.345 V | ss_cold | met |
-| settling after the supply ramp | at most 680 ns | 309 ns | ss_cold | met |
+| settling after a supply ramp from 0 V, timer discharged | at most 680 ns | 309 ns | ss_cold | met |
 | code, test and mode pins after lna_ctrl's frame of code 8 | code 8, the rest low | 8, none high | every corner | met |
 | gain change after a frame of code 15 | at least 0.5 dB | +0.68 dB | ff | met |
 | code after a frame of code 15 | code 15 | 15 | every corner | met |
@@ -147,8 +147,7 @@ is above 2. Supply power at tt is 14.88 mW on the nominal die and 14.23 to
 mismatch of the bench's ibias mirror (0.34 mW sigma with an ideal source). The specification bounds
 the typical die, and the NF rows cannot give up the current (datasheet,
 section Electrical characteristics). The model's IIP3 keeps only the core's
-own third-order term, and two-tone transients at tt read 1.4 dB above it (the
-notes Model, section Third-order intercept).
+own third-order term (the notes Model, section Third-order intercept).
 
 ![S21, S11, k and abs(delta) at tt, code 8](doc/sparams_tt.png)
 
@@ -260,9 +259,14 @@ about 7.9 mA in M1).
 Cin is 12.8 pF, so that Lg can be 2.5 nH, whose series loss is the largest
 noise of the match. The gate of M1 is biased from vg through Rb (10 kohm), and
 Rb times Cin is about 130 ns, so the start-up switch shorts Rb for about
-200 ns after the supply is up. A supply that rises much more slowly than 100 ns
-leaves the switch open, and the gate then settles through Rb alone in about
-0.7 us.
+200 ns after the supply is up. This holds for a supply that rises from 0 V
+with the timer's capacitor discharged. A supply that rises much more slowly
+than 100 ns leaves the switch open, and the gate then settles through Rb
+alone in about 0.7 us. So does a supply that falls to 0 V and returns within
+tens of microseconds: the timer's capacitor can discharge only through rpor
+into sleep_b, which the sleep inverter's pmos clamps to its well, so it keeps
+its charge and the switch stays open. The 680 ns of the start-up row are
+then missed at tt and ss_cold.
 
 ## Layout
 

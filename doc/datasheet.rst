@@ -104,14 +104,13 @@ Typical is the tt figure, at code 8 where a row has several codes.
 .. include:: datasheet/characteristics.rst
 
 Supply power is specified on the typical die. In the CI run of the tables it
-is 14.88 mW at tt and code 8, and 14.23 to 15.80 mW over 10 mismatch samples
-of the typical die (mean 14.99 mW, sigma 0.51 mW), so 5 of the 10 samples draw
-more than 15 mW. The spread comes from the replica, the dac units and the
-mirror, which set M1's current, and from the bench's ibias source, a mirror of
-two kit nmos of 32/4 um that takes its own mismatch draw in each sample (the
-spread was 14.08 to 15.23 mW, sigma 0.34 mW, with an ideal source). The
-current is not lowered to cover it, because the NF rows need it: NF at code 8
-at ss (4.48 dB) holds 4.5 dB with the counted wiring only after M1's current
+is 14.88 mW at tt and code 8, and 13.58 to 15.01 mW over 10 mismatch samples
+of the typical die (mean 14.55 mW, sigma 0.41 mW), so 1 of the 10 samples
+draws more than 15 mW. The spread comes from the replica, the dac units and
+the mirror, which set M1's current, and from the bench's ibias source, a
+mirror of two kit nmos of 32/4 um that takes its own mismatch draw in each
+sample. The current is not lowered to cover it, because the NF rows need it:
+NF at code 8 at ss (4.45 dB) holds 4.5 dB with the counted wiring only after M1's current
 was raised by three dac units, and each unit is worth about 15 mdB of NF there
 (design failures, section Noise figure with the counted wiring). A die whose
 current is high also reads a high gain at test and trims to a lower code,
@@ -208,12 +207,16 @@ Trim procedure and test mode
 
 At 27 C and 1.8 V the tester loads a frame with test_en high and test_sel at
 0, so that atest carries the detector output vdet. For each code it reads
-atest with the tone off and then with -30 dBm at 2.44 GHz at rfin. The shift
-is converted to the gain at rfout by the detector law shift = U_T ln I0(c A /
-U_T) with one detector constant c = 0.5505 for every process, and the code
-nearest G_typ = 14.174 dB is taken (of two codes equally near, the lower).
+atest with the tone off and then with -30 dBm at 2.44 GHz at rfin, once atest
+has settled, from 125 ns after the tone starts. The shift is converted to the
+gain at rfout by the detector law shift = U_T ln I0(c A / U_T) with one
+detector constant c = 0.4933 for every process, and the code nearest G_typ =
+14.230 dB is taken (of two codes equally near, the lower).
 The tester then loads that code with the test mode off. The code is held
-over supply and temperature.
+over supply and temperature. The read's own noise is 0.046 dB at one sigma
+for a tone-on less tone-off pair over 0.1 Hz to 1 kHz, so a read can move a
+pick by one code. On the ss process the procedure picks code 7, and NF at ss
+is 4.48 dB there and 4.53 dB at code 6.
 
 In the test mode, test_sel selects vdet, the reference follower's output
 vref, the gate bias vg or the cascode bias vcas. The detector and its
@@ -224,15 +227,28 @@ Detector bias
 ~~~~~~~~~~~~~
 
 The detector (lna_det) and its reference (lna_detref) are the same
-weak-inversion source follower, each sunk by an ibias-derived 10 uA in
-lna_bias, with its gate fed from vb through 50 kohm. lna_detref makes vb from
-ibias as well. Three pmos units of the ibias mirror, cascoded from the ibias
-pin, drive 9.7 uA at 27 C through the test_en header into a diode-connected
-copy of the follower over a 39 kohm res_high_po. The follower sources
-therefore sit at that current times the resistor, and they follow the supply
-only through the followers' own output conductance. This matters because the
-procedure takes the tone-off and tone-on readings of a code one after the
-other, so any supply change between them enters the shift unreduced.
+weak-inversion source follower, 90 um wide, each sunk by an ibias-derived
+30 uA in lna_bias, with its gate fed from vb through about 6 kohm. lna_detref
+makes vb from ibias as well. Eighteen pmos units on the ibias mirror's gate,
+cascoded, drive 60 uA at 27 C through the test_en header into a
+diode-connected pair of followers over a res_high_po of about 6.3 kohm. The
+follower sources therefore sit at that current times the resistor, and they
+follow the supply only through the followers' own output conductance. This
+matters because the procedure takes the tone-off and tone-on readings of a
+code one after the other, so any supply change between them enters the shift
+unreduced.
+The gates of that source and its cascode reach the mirror's gate through a
+transmission gate that is on only while test_en is high, and a pull-up holds
+them at vdd while it is low, so that their 0.7 pF does not slow the mirror
+when the supply comes up or sleep falls.
+
+The currents are set by the read's settling. When the tone starts, vdet rises
+as the follower charges its 2 pF filter and atest's 5 pF, and the tone's onset
+kicks the followers' gates, which return to vb through the gate resistors and
+vb's own resistance of about 7 kohm. With these currents atest lies within
+0.001 dB of its settled level from 125 ns after the tone starts, which is
+where the procedure reads it (design failures, section Noise figure at ss with
+the code of a settled read).
 
 .. list-table::
    :header-rows: 1
@@ -245,46 +261,44 @@ other, so any supply change between them enters the shift unreduced.
      - Gain error, 2 mV step
    * - tt (1)
      - 27 C, 1.8 V
-     - 0.403 V
+     - 0.400 V
      - 0.050 V/V
-     - +0.001 dB
-     - +0.072 dB
+     - +0.000 dB
+     - +0.079 dB
    * - ss and ss_cold (1)
      - 27 C, 1.8 V
-     - 0.433 V
+     - 0.431 V
      - 0.050 V/V
-     - -0.060 dB
+     - +0.037 dB
      -
    * - ff (1)
      - 27 C, 1.8 V
-     - 0.365 V
+     - 0.363 V
      - 0.046 V/V
-     - +0.055 dB
+     - -0.052 dB
      -
    * - ss (2)
      - 85 C, 1.62 V
-     - 0.505 V
-     - 0.040 V/V
+     - 0.498 V
+     - 0.062 V/V
      -
      -
    * - ss_cold (3)
      - -40 C, 1.62 V
-     - 0.345 V
-     - 0.029 V/V
+     - 0.337 V
+     - 0.052 V/V
      -
      -
    * - ff (4)
      - -40 C, 1.98 V
-     - 0.296 V
-     - 0.023 V/V
+     - 0.295 V
+     - 0.038 V/V
      -
      -
 
-In run 1 the bench's ibias comes from a kit nmos mirror, whose output
-current rises with the pin's voltage and so with the supply. This raised
-vdet's supply sensitivity at 27 C from 0.031 to 0.033 V/V with an ideal
-source to 0.046 to 0.050 V/V. The runs at the corners' own temperature and
-supply (2 to 4) were made with the ideal source.
+The bench's ibias comes from a kit nmos mirror, whose output current rises
+with the pin's voltage and so with the supply, and this adds to vdet's supply
+sensitivity in every run.
 
 The gain error at tt is near zero by construction, because the detector
 constant is fitted there (``lna/procedure.py``). The row trim_read_error
@@ -294,34 +308,26 @@ vdet is the tone-off level, and its supply sensitivity is taken from two
 operating points 10 mV apart. The gain error is the gain read at atest with
 the procedure's constant less S21 at rfout, with -30 dBm at rfin and the
 procedure's windows (tone off 5 to 20 ns, tone on 145 to 170 ns). In the
-step case the supply rises by 2 mV from 30 to 40 ns, between the two windows.
-In runs of the detect bench before the core's final sizing, the step raised
-the shift by 0.090 mV at tt, more than the 0.066 mV that the operating points
-give, because vb overshoots after the step and is still
-settling in the tone-on window. A scratch run of the same deck with the tone
-off read the step's effect on vdet as 0.088 mV in that window and 0.073 mV
-at 270 to 300 ns. The test-pin gain error must stay within 1.0 dB with the
-step.
+step case the supply rises by 2 mV from 30 to 40 ns, between the two windows,
+and at tt the shift rises by 0.104 mV, against the 0.099 mV that the
+operating points give. The test-pin gain error must stay within 1.0 dB with
+the step.
 
 The follower sources must stay between the sinks' saturation voltage (about
 0.1 V) and the level at which vb leaves the cascode too little headroom. vb
-is highest at ss, 85 C and 1.62 V (1.15 V), where the cascode keeps 0.14 V
-against a saturation voltage of 0.10 V, and lowest at ff and -40 C, where the
-follower sources sit near 0.30 V. These device figures come from operating
-points of the detect bench's deck at each corner with the devices listed by
-``show m``, outside the repository.
+is highest at ss, 85 C and 1.62 V (1.14 V), where the cascode keeps 0.15 V,
+and lowest at ff and -40 C, where the follower sources sit near 0.30 V. The
+cascode's figure comes from an operating point of the detect bench's deck,
+outside the repository.
 
 .. code-block:: sh
 
-   # run 1, the detect bench of the clean-clone CI run of commit d2ff013
+   # run 1, the detect bench of the clean-clone CI run of commit c5c8f2d
    signoff run signoff/lna.toml
-   # runs 2 to 4, at the corners' own temperature and supply, on the extracted
-   # core before its final sizing, which left ibias and the detector sinks as
-   # they were; the same bench at 27 C on that netlist read vdet and its supply
-   # sensitivity as run 1 does, to the digits shown
-   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss --at temp=85 --at vdd=1.62
-   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ss_cold --at temp=-40 --at vdd=1.62
-   signoff sim -j 1 --samples 0 signoff/lna.toml detect --corner ff --at temp=-40 --at vdd=1.98
+   # runs 2 to 4, at the corners' own temperature and supply, on the same netlist
+   signoff sim --samples 0 signoff/lna.toml detect --corner ss --at temp=85 --at vdd=1.62
+   signoff sim --samples 0 signoff/lna.toml detect --corner ss_cold --at temp=-40 --at vdd=1.62
+   signoff sim --samples 0 signoff/lna.toml detect --corner ff --at temp=-40 --at vdd=1.98
 
 Control register
 ----------------

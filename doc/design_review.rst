@@ -62,7 +62,7 @@ run or test that now covers it. Rows named in the last column are rows of
      - NF at ss was budgeted with typical gm and a fixed Rg, and M2's noise
        through a one-end gate contact was left out.
      - high
-     - M2's gate is contacted at both ends (Rg2 6.41 ohm), gm is held by ibias,
+     - M2's gate is contacted at both ends (Rg2 6.37 ohm), gm is held by ibias,
        and NF is taken at ss from ``.noise`` at 85 C with the res corner.
      - row ``nf`` at ss
    * - R7
@@ -170,11 +170,11 @@ found, each with its fix in the second cut and the run or row that covers it.
        head adds 2.1 ohm over 72 fingers, in neither netlist.
      - medium
      - The fingers were narrowed from 14.5 to 13 um for the same f_k margin,
-       and later to 12.865 um (R31). Rg is the channel poly,
-       48.2*12.865/(3*0.15)/72 = 19.14 ohm, plus the drawn gate path of two
-       poly contacts a finger, the head poly, li, vias and the g1 bus
-       (2.16 ohm), 21.30 ohm in ``spice/lna_top.sp``. Rg2 of M2, contacted
-       at both ends, is 6.41 ohm. Layout, section Gate resistance, counts
+       and later to 12.865 um (R31) and 12.75 um (R43). Rg is the channel
+       poly, 48.2*12.75/(3*0.15)/72 = 18.97 ohm, plus the drawn gate path of
+       two poly contacts a finger, the head poly, li, vias and the g1 bus
+       (2.16 ohm), 21.13 ohm in ``spice/lna_top.sp``. Rg2 of M2, contacted
+       at both ends, is 6.37 ohm. Layout, section Gate resistance, counts
        each path.
      - row ``fk`` at tt; row ``nf`` at ss
    * - R14
@@ -185,8 +185,7 @@ found, each with its fix in the second cut and the run or row that covers it.
        run at tt, against 8.5 minutes on the schematic. Its codes now run as
        four single-thread ngspice runs of four codes each, and one corner
        takes about 5.5 minutes of wall time. The detector windows were kept,
-       because the tone-on reading at 145 to 170 ns is still 0.6 % short of
-       its settled shift.
+       and since R43 the tone-on reading at 145 to 170 ns is settled.
      - CI wall time and the slowest bench, README
    * - R15
      - The lowest vds of M1 is at the fast, hot, low-supply crossing, so a
@@ -383,6 +382,13 @@ the row or run that covers it.
        table. More low-power units would break the halving that keeps the
        code's meaning.
      - rows ``lp_power``, ``lp_m1_vds_hot``, ``lp_s11``
+   * - R43
+     - Constants fitted before atest settled let settled reads pick code 7
+       at ss, where NF read 4.515 dB.
+     - medium
+     - The detector settles within the read, the constants are refitted,
+       and 12.75 um fingers hold NF at code 7.
+     - row ``nf_settled_pick``, NF at the code below printed
    * - R44
      - A supply returning within tens of microseconds finds the start-up
        timer charged, so settling exceeds 680 ns at tt and ss_cold.

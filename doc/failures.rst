@@ -345,6 +345,117 @@ Trim bench past signoff's time-out
      # alone and then as eight copies at once, outside the repository
      ngspice -b procedure0.sp
 
+Noise figure at ss with the code of a settled read
+  The constants of the procedure were fitted on reads 125 to 150 ns after the
+  tone starts, before atest had settled. Long runs of the procedure's deck
+  with ibias at its documented 20 uA (run 1) read the code-8 shift at tt
+  0.016 dB higher at 900 ns than in that window. The level rose past its
+  final value to a peak near 230 ns and settled only after about 500 ns. The
+  tone's onset kicked the followers' gates, and the kick decayed through the
+  50 kohm gate resistors and the vb generator's 39 kohm, so vb itself rose by
+  30 uV and returned over some 300 ns. A tester that reads settled levels
+  reads every die about 0.02 dB higher, which moved the nominal ss die from
+  code 8 to code 7, where NF at ss read 4.515 dB against the 4.5 dB of the nf
+  row (run 2, the trim bench reading 495 to 520 ns). G_typ lay 0.006 dB
+  below the midpoint of the ss die's settled reads at codes 7 and 8, well
+  inside the read's own noise, which ``.noise`` at atest puts at 0.067 dB
+  (one sigma of a tone-on less tone-off pair, 0.1 Hz to 1 kHz, run 3).
+
+  The detector now settles inside the procedure's window. Its attempts, each
+  judged by a run to 400 or 500 ns at tt or ss (run 4):
+
+  1. vb generator at four times its current with a quarter of the resistor,
+     gate resistors of 10 kohm. The overshoot was gone, but the follower's
+     10 uA against the 2 pF filter and atest's 5 pF (28 ns) left the read
+     within 0.001 dB only 250 ns after the tone.
+  2. Followers at 30 uA (sinks mirrored at 1:3, followers and replica
+     90 um wide) with the vb generator at three times its current. The rise
+     took about 60 ns, but the gates' kick, now 60 uV on vb, decayed through
+     vb's 14 kohm with 31 ns, and the read came within 0.002 dB at ss only
+     200 ns after the tone.
+  3. As 2, with the vb generator at 60 uA over about 6.3 kohm and gate
+     resistors of about 6 kohm. The read 125 to 150 ns after the tone lies
+     within 0.0004 dB of the 500 ns level at tt (code 8) and ss (code 7), and
+     the read's noise falls to 0.046 dB (run 3). vb keeps the cascode 0.15 V
+     at ss, 85 C and 1.62 V, as before.
+
+  The first full sign-off of attempt 3 read the start-up settling at ff as
+  711.6 ns against 680 ns (run 6). The vb source's eighteen units and their
+  cascode had put 0.7 pF of gate on pbias, so the mirror and vg came up later,
+  and the start-up switch opened with the gate of M1 90 mV below vg. Their
+  gates now reach pbias through a transmission gate that is on only in the
+  test mode, with a pull-up to vdd otherwise, and the same runs read 413 ns
+  at ff and 306 ns at ss_cold, and a wake of 685 ns at ff.
+
+  NF at ss at codes 7 and 8, on the same netlist with the documented ibias
+  (run 5), against the levers at the top level and in the core:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - Code 7 (dB)
+       - Code 8 (dB)
+     * - none
+       - 4.515
+       - 4.472
+     * - Ls 0.25 nH
+       - 4.516
+       - 4.472
+     * - vcas bypass 8.2 pF
+       - 4.507
+       - 4.464
+     * - Cin 90 by 90 um, Lg 2.4 nH
+       - 4.508
+       - 4.465
+     * - fingers of M1, M2 and the replica at 12.75 um
+       - 4.482
+       - 4.439
+
+  The narrower fingers spend most of what was left of the f_k margin at tt
+  (2.383 GHz against 2.4 GHz, from 2.346 GHz), and they are taken. The larger
+  bypass slows vcas at power-up, which failed the start-up once before, and
+  the larger Cin lengthens the settling after a code change, which has 44 ns
+  to spare at ss, so neither is taken. G_typ and the detector constant are
+  fitted again on the new netlist in the window, which is now settled.
+
+  The new detector reads the res and cap high corner 0.20 dB higher than tt
+  at 27 C, where the old one read it 0.08 dB higher (detect bench on a
+  scratch corner, tt process with res and cap high, run 7), so the ss die's
+  reads sit about 0.10 dB higher against G_typ than before. In the clean-clone
+  CI run of commit c5c8f2d the ss die picks code 7, whose read lies 0.015 dB
+  above G_typ and 0.074 dB inside the midpoint to code 6. NF at ss reads
+  4.482 dB with code 7 and 4.529 dB with code 6. With the read's noise of
+  0.046 dB drawn independently for every code, a calculation puts about 1.4 %
+  of nominal ss dies on code 6 and 0.6 % on code 8, so NF at ss holds for the
+  nominal pick but not for a pick one code low.
+
+  Two tolerances were tried for the transient. reltol 1e-4 in place of 1e-5
+  halves the points but moves the settled read by -0.018 dB at tt and
+  -0.030 dB at ss, so it would move the picks and is not used. Steps of 10 ps
+  in place of the procedure's 20 ps read 0.009 dB higher at tt, at twice the
+  points.
+
+  .. code-block:: sh
+
+     # scratch copies of the project with a command bench of their own, outside the repository
+     # run 1, the procedure's deck to 900 ns at codes 7 and 8, ibias_documented in place of the mirror
+     signoff sim signoff/scratch.toml settle --corner tt,ss --samples 0
+     # run 2, on commit e76e949
+     signoff sim signoff/lna.toml trim --corner ss --samples 0
+     # run 3, noise v(atest) from 0.1 Hz to 1 kHz with the tone off, test_en high
+     signoff sim signoff/scratch.toml readnoise --corner tt --samples 0
+     # run 4, each variant of the detector in its own copy
+     signoff sim signoff/scratch.toml settle --corner tt --samples 0 --at stop=5.2e-7
+     # run 5, .noise at codes 6, 7 and 8, each lever in its own copy
+     signoff sim signoff/scratch.toml nfcode --corner ss --samples 0
+     # run 6, the full sign-off of attempt 3 in a scratch copy, then function and sleep alone
+     signoff run signoff/lna.toml
+     signoff sim --samples 0 signoff/lna.toml function --corner ff,ss_cold
+     signoff sim --samples 0 signoff/lna.toml sleep --corner ff
+     # run 7, both detectors, with a scratch corner tt_rchigh (tt, 1.8 V, 27 C, res and cap high)
+     signoff sim --samples 0 signoff/scratch.toml detect --corner tt_rchigh
+
 Crossings
 ---------
 

@@ -12,7 +12,7 @@ of ``spice/lna_top.sp`` (inductors, Rg, Rg2, Cin, Cout, the vcas bypass) are
 not drawn, and the detector, its reference, the test mux and the start-up
 switch stay schematics.
 
-The cell is 119 um by 120 um (14378 um\ :sup:`2`). The cascode sits at the
+The cell is 119 um by 120 um (14364 um\ :sup:`2`). The cascode sits at the
 bottom in one row of shared diffusion, the bias and switch devices in one row
 above it, the main routing channel above that row, and the pmos unit array at
 the top.
@@ -28,7 +28,7 @@ Placement
 ---------
 
 M1 and M2 are drawn as stacked pairs, twelve groups of 6 pairs, each group in
-one diffusion 6.32 um wide and 12.865 um tall. Along the row every M1 finger
+one diffusion 6.32 um wide and 12.75 um tall. Along the row every M1 finger
 drains straight into the source of one M2 finger through a strip of bare
 diffusion, so one period of two pairs reads s, M1, x, M2, d, M2, x, M1, and
 the next period starts on the same s strip. The s and d strips are 0.29 um
@@ -36,9 +36,9 @@ wide and carry licons and li over the whole finger. The x strips are 0.415 um
 wide and carry no li over the channel, because Magic's rule lvtn.3b keeps a
 standard gate 0.415 um from an lvt gate across bare diffusion (KLayout's
 lvtn.3a and lvtn.4b together ask 0.36 um). The extraction writes 72 devices of
-12.865/0.15 um for each of M1 and M2, one per gate stripe, with 2.670 um\ :sup:`2`
-(perimeter 13.28 um) on the x side of every finger and 1.865 um\ :sup:`2` on
-the s or d side, or 3.731 um\ :sup:`2` where the s strip at a group's end
+12.75/0.15 um for each of M1 and M2, one per gate stripe, with 2.646 um\ :sup:`2`
+(perimeter 13.165 um) on the x side of every finger and 1.849 um\ :sup:`2` on
+the s or d side, or 3.698 um\ :sup:`2` where the s strip at a group's end
 belongs to one finger.
 
 Substrate tap strips stand between the groups and at both ends of the row,
@@ -51,14 +51,17 @@ two xr strips carry one licon each at their lower end and are joined in li
 below the row.
 
 The bias and switch devices stand in one row, left to right: xmk, xrc, xm2c,
-the first detector sink xmnd with xmndoff, xms1 and xmsw1, the sleep
+the detector bias diode xmnd with xmndoff, the first detector sink xms1 and
+xmsw1, the sleep
 pull-downs xnpg and xnpc, a corridor for the replica's vg, vcas and vss
 risers, xms2 and xmsw2, the nmos inverters (test_en, sleep, lp), the sleep
 switch xnsl, the dac's nmos inverters, and in an n-well of their own the pmos
 inverters of test_en, sleep and lp, those of the dac, the pull-up xpup, the
 low-power switch xplp, xpden and the dac switches. xnpg and xnpc stand beside
-the corridor, where the vg and vcas risers pass. Substrate taps stand between
-the nmos devices. Every terminal rises in first metal to its own second-metal
+the corridor, where the vg and vcas risers pass. The sinks xms1 and xms2 have
+the two fingers of xmnd at 12 um in place of 4 um, so each mirrors three times
+xmnd's current in the same place. Substrate taps stand between the nmos
+devices. Every terminal rises in first metal to its own second-metal
 track in the channel above the row. xrc is a res_high_po of 2.85 um by
 1.01 um with four contact slots at each end. Each device geometry of the row
 is one cell placed by reference, so the two sleep pull-downs, the inverters
@@ -293,7 +296,7 @@ counted by hand with the resistances of Magic's tech file (poly 48.2 ohm/sq,
 poly contact 152 ohm, li 12.8 ohm/sq, mcon 9.3 ohm, via1 4.5 ohm, via2
 3.41 ohm, met1 and met2 0.125 ohm/sq, met3 0.047 ohm/sq). The figures are
 those of the 72 fingers in parallel, and the poly of the channel itself
-(19.14 ohm for M1 over 72 fingers of 12.865 um) is not included.
+(18.97 ohm for M1 over 72 fingers of 12.75 um) is not included.
 
 .. list-table::
    :header-rows: 1
@@ -348,19 +351,18 @@ mcon and two via1 a finger below. The trunk is 66 via2 (0.052 ohm), 11.9 um
 of third metal (0.127 ohm) and 3.7 um of second metal (0.105 ohm), each
 4.4 um wide.
 
-With every part counted, Rg of M1 is 19.14 + 2.16 = 21.30 ohm. The two gate
+With every part counted, Rg of M1 is 18.97 + 2.16 = 21.13 ohm. The two gate
 paths of M2 together make 1.63 ohm beside its channel poly.
 
 Extracted capacitance
 ---------------------
 
 Figures summing the capacitors of the extracted netlist that touch each net,
-from the netlist of ``signoff sim signoff/lna.toml sparams --corner tt
---samples 0`` on the present drawing (the same extraction as ``make
-extract``). The whole wiring is 1708 fF (``lna_core.wiring_fF`` of ``signoff
-run signoff/lna_core.toml --only lvs,pex``), against 1493 fF before the sleep
-and low-power devices were drawn. The cascode's nets read as before, within
-0.3 fF.
+from the netlist of ``signoff run signoff/lna_core.toml --only
+drc,lvs,pex`` on the present drawing (the same extraction as ``make
+extract``). The whole wiring is 1709 fF (``lna_core.wiring_fF``), against
+1493 fF before the sleep and low-power devices were drawn. The fingers of
+12.75 um in place of 12.865 um moved no net below by more than 1.2 fF.
 
 .. list-table::
    :header-rows: 1
@@ -370,19 +372,19 @@ and low-power devices were drawn. The cascode's nets read as before, within
      - Largest parts (fF)
    * - g1
      - 71.7
-     - s 24.7, vss 20.7, g2 20.2, d 3.6, x 2.5
+     - s 24.7, vss 20.6, g2 20.2, d 3.7, x 2.5
    * - x
-     - 67.1
-     - s 18.6, g2 17.3, d 14.4, vss 14.1, g1 2.5
+     - 67.5
+     - s 19.2, g2 17.3, d 14.5, vss 13.9, g1 2.5
    * - g2
-     - 175.4
-     - s 47.2, d 47.0, vss 41.8, g1 20.2, x 17.3
+     - 175.5
+     - s 47.2, d 47.2, vss 41.8, g1 20.2, x 17.3
    * - d
-     - 212.4
-     - vss 117.7, g2 47.0, s 27.1, x 14.4, g1 3.6
+     - 211.9
+     - vss 116.6, g2 47.2, s 27.2, x 14.5, g1 3.7
    * - s
-     - 279.5
-     - vss 161.9, g2 47.2, d 27.1, g1 24.7, x 18.6
+     - 279.6
+     - vss 161.3, g2 47.2, d 27.2, g1 24.7, x 19.2
    * - vg
      - 137.7
      - pbias 31.0, vdd 24.5, n3 22.8, vcas 11.9, vss 11.7
@@ -504,8 +506,10 @@ its loss. On a draft with taps every nine periods it cost 2.1 dB of S21. The
 figures of both networks are upper bounds, since the extraction joins each
 terminal at one point.
 
-The cross-check of the s and d paths was repeated on the present drawing
-(12.865 um fingers, the widened s risers and the s bus under four metals). A
+The cross-check of the s and d paths was repeated on the drawing before the
+fingers were narrowed to 12.75 um (12.865 um fingers, the widened s risers and
+the s bus under four metals), and has not been repeated since. The fingers'
+straps keep their 37 licons and 35 mcons, so the hand count does not move. A
 scratch copy of the project set ``parasitics = "rc"`` on lna_core in
 ``signoff/lna_core.toml`` and ran ``signoff extract signoff/lna_core.toml``.
 A dc run of the extracted s resistors alone, with 1/72 of a unit current into
@@ -535,6 +539,48 @@ sim signoff/lna.toml noise --corner ss``) reads NF of 4.577 dB against
 
 Verification
 ------------
+
+The present drawing (fingers of 12.75 um, the detector sinks at two fingers
+of 12 um) was checked in the clean-clone CI run of commit c5c8f2d. ``signoff
+run signoff/lna_core.toml`` ends in SIGNOFF PASS: drc (KLayout and Magic's
+full rules) finds nothing, lvs matches 188 devices and 20 ports, pex extracts
+1709 fF of wiring, core_s21 holds 14.17 dB or more at the four corners (ss is
+the lowest), and ``tests/faults/replica_finger_short.patch`` is caught by lvs.
+The sparams bench of ``signoff run signoff/lna.toml`` in the same run reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k_min, code 0
+     - k_min, code 8
+     - k_min, code 15
+     - S21 at code 8 (dB)
+   * - tt
+     - 4.26
+     - 3.19
+     - 2.78
+     - 14.24
+   * - ff
+     - 3.31
+     - 2.73
+     - 2.44
+     - 14.56
+   * - ss
+     - 4.93
+     - 3.51
+     - 2.97
+     - 14.17
+   * - ss_cold
+     - 4.28
+     - 3.10
+     - 2.64
+     - 14.33
+
+The noise bench of the same run reads NF at code 8 of 4.447 dB at ss, and the
+trim bench picks code 7 there, where NF reads 4.482 dB (design failures,
+section Noise figure at ss with the code of a settled read). The runs below
+were made on earlier drawings.
 
 In the clean-clone CI run of commit c77826c, ``signoff run
 signoff/lna_core.toml`` ends in SIGNOFF PASS: drc (KLayout and Magic's full

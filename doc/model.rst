@@ -231,7 +231,7 @@ Detector error
 lna_det and lna_detref are run with test_en high at 27 C and 1.8 V, the
 trim procedure's conditions, with lna_core at code 8 sinking their currents.
 rfout is driven by a tone of the peak that -30 dBm gives at the typical gain
-(G_typ, 14.174 dB). The shift of vdet, tone on (145 to 170 ns) less tone off
+(G_typ, 14.230 dB). The shift of vdet, tone on (145 to 170 ns) less tone off
 (5 to 20 ns, the procedure's windows), is converted by the procedure's law with its detector constant, and
 ``detector_error_db`` is the gain so read less the gain that made the tone.
 The transient takes about 35 s, so it runs beside the other decks.
@@ -239,108 +239,102 @@ The transient takes about 35 s, so it runs beside the other decks.
 Figures
 -------
 
-The runs are ``signoff sim signoff/lna.toml model --corner C`` with ``--out``
-to a folder outside the repository, on the extracted core: run 1 at tt, 2 at
-ss, 3 at ss_cold and 4 at ff. Each
-took 41 to 53 s of wall time, two single-thread ngspice runs at a time.
+The figures are those of the model bench in the clean-clone CI run of commit
+c5c8f2d, on the extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt (1)
-     - ss (2)
-     - ss_cold (3)
-     - ff (4)
+     - tt
+     - ss
+     - ss_cold
+     - ff
    * - S21, model (dB)
-     - 14.153
-     - 14.028
-     - 14.128
-     - 14.593
+     - 14.243
+     - 14.174
+     - 14.331
+     - 14.561
    * - S21, model less transistors (dB)
-     - +0.0003
-     - +0.0003
-     - +0.0005
-     - +0.0005
+     - -0.0011
+     - -0.0010
+     - -0.0012
+     - -0.0011
    * - NF, model (dB)
-     - 3.516
-     - 4.473
-     - 3.054
-     - 2.374
+     - 3.485
+     - 4.459
+     - 3.033
+     - 2.343
    * - NF, model less ``.noise`` (dB)
      - +0.009
      - +0.011
-     - +0.007
+     - +0.008
      - +0.010
    * - largest trim step (dB)
+     - 0.277
+     - 0.285
      - 0.307
-     - 0.318
-     - 0.338
-     - 0.268
+     - 0.241
    * - M1's current at code 8 (mA)
-     - 7.850
-     - 8.661
-     - 6.249
-     - 7.068
+     - 7.924
+     - 8.596
+     - 6.217
+     - 7.218
    * - gate-referred intercept (mV peak)
-     - 480
-     - 1011
-     - 352
-     - 323
+     - 519
+     - 1318
+     - 368
+     - 347
    * - IIP3 (dBm)
-     - +5.3
-     - +11.9
-     - +2.5
-     - +2.7
+     - +5.9
+     - +14.1
+     - +2.8
+     - +3.1
    * - detector error at 27 C and 1.8 V (dB)
-     - -0.106
-     - -0.169
-     - -0.169
-     - -0.043
+     - +0.008
+     - +0.030
+     - +0.030
+     - -0.023
 
 ss and ss_cold share the detector's figure, since it is run at 27 C and 1.8 V
-on the same process. The four runs were repeated once vb was taken from ibias
-(datasheet, section Detector bias), and the detector row is from those runs.
-Every other figure of the table read the same in them. The intercept at ss is high because M1's third-order
+on the same process. The intercept at ss is high because M1's third-order
 term there lies near its zero crossing between weak and strong inversion, so
 the figure is sensitive to the bias.
 
-At tt the model's S21 runs from 12.33 dB at code 0 to 15.06 dB at code 15 and
-its NF from 3.96 to 3.32 dB. Over 2.29 to 2.59 GHz at code 8, S21 falls from
-14.71 to 13.37 dB and NF rises from 3.41 to 3.63 dB.
+At tt the model's S21 runs from 12.57 dB at code 0 to 15.08 dB at code 15 and
+its NF from 3.88 to 3.30 dB. Over 2.29 to 2.59 GHz at code 8, S21 falls from
+14.25 to 13.83 dB and NF rises from 3.39 to 3.60 dB.
 
-The check at codes 3 and 12 came after runs 1 to 4. Runs 5 (tt), 6 (ss),
-7 (ss_cold) and 8 (ff) are the same command with ``-j 1`` on the bench that
-holds it, and their other figures match the table above to the printed digits.
+The check at codes 3 and 12, from the same run:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt (5)
-     - ss (6)
-     - ss_cold (7)
-     - ff (8)
+     - tt
+     - ss
+     - ss_cold
+     - ff
    * - S21 at code 3, model (dB)
-     - 13.164
-     - 13.016
-     - 13.023
-     - 13.765
+     - 13.334
+     - 13.247
+     - 13.309
+     - 13.805
    * - S21 at code 12, model (dB)
-     - 14.718
-     - 14.599
-     - 14.768
-     - 15.053
+     - 14.769
+     - 14.704
+     - 14.930
+     - 14.984
    * - S21 at code 3, model less transistors (dB)
-     - +0.0002
-     - 0.0000
-     - -0.0002
-     - +0.0006
+     - -0.0019
+     - -0.0018
+     - -0.0012
+     - -0.0010
    * - S21 at code 12, model less transistors (dB)
-     - +0.0002
-     - +0.0003
-     - +0.0002
-     - +0.0006
+     - -0.0013
+     - -0.0016
+     - -0.0016
+     - -0.0008
 
 The curves are written to ``model.json`` in the run folder:
 
@@ -394,12 +388,9 @@ noise, which read 0.074 dB at tt when ``sp``'s noise was used.
 
 The planted fault ``tests/faults/dac_bits_swapped.patch`` gives bits 2 and 3
 of the dac each other's unit count in the layout script's array table. It
-fails model_trim_step at every corner (0.99 to 1.34 dB, the worst at
-ss_cold), against 0.27 to 0.34 dB on the clean tree. ``signoff run
-signoff/lna.toml --only faults`` took 167 s for the faulted copy (layout,
-extraction and the model bench at four corners). Its clean copy runs every row
-of the specification, the trim bench included, and was stopped before it
-ended, so the faults check has not yet been run to its verdict.
+fails model_trim_step at every corner (0.90 to 1.24 dB, the worst at
+ss_cold), against 0.24 to 0.31 dB on the clean tree, in the faults check of
+the clean-clone CI run of commit c5c8f2d.
 
 ``tests/test_model.py`` holds the known answers: an input loop of ideal parts
 (Cin, Lg, Rg, a transconductor with its drain noise, Ls) whose S21, noise

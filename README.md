@@ -43,10 +43,10 @@ start-up switch are schematics.
 
 Figures from `signoff run signoff/lna.toml` and `signoff run
 signoff/lna_core.toml`, run by `.ci/run` with an empty HOME in a clean clone of
-commit d2ff013 (`.ci/run` took 73 min 12 s of wall time on 8 cores, of which
-signoff's spec group of lna took 70 min; the trim procedure is the slowest
-bench, 35 minutes a corner with the four corners side by side), worst over the four corners tt, ss (1.62 V, 85 C, res and cap
-high), ss_cold (1.62 V, -40 C) and ff (1.98 V, -40 C). Both runs end in
+commit c5c8f2d (`make test` took 62 min 7 s of wall time on 8 cores, of which
+signoff's spec group of lna took 59 min), worst over the four corners tt, ss
+(1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -40 C) and ff (1.98 V,
+-40 C). Both runs end in
 SIGNOFF PASS, and `signoff/pending` is empty. The datasheet
 (`doc/datasheet.rst`) gives least, typical and greatest of every row from the
 same run.
@@ -64,27 +64,27 @@ rows from Icarus and the OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21 with the picked code | at least 10 dB | 14.11 dB | ss | met |
-| S21 after trim less typical | within 1.5 dB | +0.69 dB | ff | met |
-| worst S11, 2.40 to 2.48 GHz | at most -7 dB | -13.9 dB | ff | met |
-| NF at 2.44 GHz with the picked code | at most 4.5 dB | 4.48 dB | ss (code 8) | met |
-| least k, 0.1 to 12 GHz, codes 0, 8, 15 | above 1 | 2.27 | ff, code 15 | met |
-| greatest abs(delta), same | below 1 | 0.990 | ss, code 0 | met |
-| f_k of the bare M1 | at most 2.4 GHz | 2.35 GHz | tt | met |
-| test-pin gain less S21, -30 dBm | within 1 dB | -0.060 dB | ss at 27 C | met |
-| the same over 10 mismatch samples | within 1 dB | +0.010 dB | tt at 27 C | met |
+| S21 with the picked code | at least 10 dB | 14.05 dB | ss | met |
+| S21 after trim less typical | within 1.5 dB | +0.74 dB | ff | met |
+| worst S11, 2.40 to 2.48 GHz | at most -7 dB | -13.7 dB | ff | met |
+| NF at 2.44 GHz with the picked code | at most 4.5 dB | 4.48 dB | ss (code 7) | met |
+| least k, 0.1 to 12 GHz, codes 0, 8, 15 | above 1 | 2.44 | ff, code 15 | met |
+| greatest abs(delta), same | below 1 | 0.985 | ss, code 0 | met |
+| f_k of the bare M1 | at most 2.4 GHz | 2.38 GHz | tt | met |
+| test-pin gain less S21, -30 dBm | within 1 dB | -0.052 dB | ff at 27 C | met |
+| the same over 10 mismatch samples | within 1 dB | +0.015 dB | tt at 27 C | met |
 | supply power, code 8 | at most 15 mW | 14.88 mW | tt | met |
-| gain of the whole circuit from power-up, code 8 loaded by lna_ctrl, tt | at least 10 dB | 14.16 dB | tt | met |
-| the same at every corner | at least 10 dB | 14.05 dB | ss | met |
-| model S21 less transistors | within 0.5 dB | -0.0009 dB | tt | met |
+| gain of the whole circuit from power-up, code 8 loaded by lna_ctrl, tt | at least 10 dB | 14.21 dB | tt | met |
+| the same at every corner | at least 10 dB | 14.12 dB | ss | met |
+| model S21 less transistors | within 0.5 dB | -0.0012 dB | ss_cold | met |
 | register bench failures | 0 | 0 | RTL and Yosys netlist | met |
 | outputs unknown after reset | 0 | 0 | RTL and Yosys netlist | met |
 | violations after detailed routing | 0 | 0 | flow | met |
 | setup slack, slow and fast, 5 % derate | at least 0 ns | 27.83 ns | slow | met |
 | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.098 ns | fast | met |
-| S21 at code 8, lna_core's own configuration | at least 10 dB | 14.11 dB | ss | met |
-| NF at tt (stretch) | at most 3 dB | 3.50 dB | tt | missed, gates nothing |
-| IIP3 of the model (stretch) | at least -10 dBm | +2.7 dBm | ss_cold | met |
+| S21 at code 8, lna_core's own configuration | at least 10 dB | 14.18 dB | ss | met |
+| NF at tt (stretch) | at most 3 dB | 3.48 dB | tt | missed, gates nothing |
+| IIP3 of the model (stretch) | at least -10 dBm | +2.8 dBm | ss_cold | met |
 
 lna_core's own configuration passes DRC (KLayout and Magic's full rules), LVS
 and extraction. All four planted faults are caught: the vcas bypass drawn 5 by
@@ -97,54 +97,55 @@ The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21 at code 8 before trim | at least 12.5 dB | 14.11 dB | ss | met |
-| NF at code 8 before trim | at most 4.5 dB | 4.48 dB | ss | met |
-| NF with M1 as one instance (stretch) | at most 4.5 dB | 4.64 dB | ss | missed, a pessimistic bound |
-| worst S22, 2.40 to 2.48 GHz, codes 0, 8, 15 | at most -10 dB | -12.0 dB | ff, code 15 | met |
+| S21 at code 8 before trim | at least 12.5 dB | 14.18 dB | ss | met |
+| NF at code 8 before trim | at most 4.5 dB | 4.45 dB | ss | met |
+| NF with M1 as one instance (stretch) | at most 4.5 dB | 4.60 dB | ss | missed, a pessimistic bound |
+| worst S22, 2.40 to 2.48 GHz, codes 0, 8, 15 | at most -10 dB | -11.6 dB | ff, code 15 | met |
 | largest trim step read by the procedure | at most 0.5 dB | 0.29 dB | ss | met |
-| read gain less S21 at the picked code, 27 C, 1.8 V | within 0.5 dB | -0.090 dB | ss | met |
-| test-pin gain less S21 with vdd stepped 2 mV between the reads | within 1 dB | +0.072 dB | tt at 27 C | met |
+| read gain less S21 at the picked code, 27 C, 1.8 V | within 0.5 dB | -0.061 dB | ff | met |
+| NF at ss with the code that the settled reads pick, ibias at 20 uA | at most 4.5 dB | 4.48 dB | ss (code 7) | met |
+| test-pin gain less S21 with vdd stepped 2 mV between the reads | within 1 dB | +0.079 dB | tt at 27 C | met |
 | vds of M1 at codes 0 and 15 | at least 0.35 V | 0.409 V | ss, code 15 | met |
-| the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.387 V | code 15 | met |
-| vdd less vg, vdd less vcas | at least 0.3 V | 0.792 V, 0.345 V | ss_cold | met |
-| settling after a supply ramp from 0 V, timer discharged | at most 680 ns | 309 ns | ss_cold | met |
+| the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.386 V | code 15 | met |
+| vdd less vg, vdd less vcas | at least 0.3 V | 0.791 V, 0.345 V | ss_cold | met |
+| settling after a supply ramp from 0 V, timer discharged | at most 680 ns | 413 ns | ff | met |
 | code, test and mode pins after lna_ctrl's frame of code 8 | code 8, the rest low | 8, none high | every corner | met |
-| gain change after a frame of code 15 | at least 0.5 dB | +0.68 dB | ff | met |
+| gain change after a frame of code 15 | at least 0.5 dB | +0.67 dB | ff | met |
 | code after a frame of code 15 | code 15 | 15 | every corner | met |
 | settling after the load edge of that frame | at most 500 ns | 444 ns | ss | met |
-| supply current in sleep, through lna_ctrl | at most 1 uA | 0.065 uA | tt | met |
+| supply current in sleep, through lna_ctrl | at most 1 uA | 0.063 uA | tt | met |
 | gain after wake less gain before sleep, through lna_ctrl | within 0.5 dB | -0.002 dB | tt | met |
-| supply current in sleep | at most 1 uA | 0.066 uA | tt | met |
-| the same at ff, 85 C, 1.98 V, test_en low and high | at most 10 uA | 0.865 uA | test_en high | met |
-| wake time, current within 2 % and gain within 0.5 dB | at most 1 us | 705 ns | ff | met |
-| S21 in low power with the picked code | at least 10 dB | 11.05 dB | ss_cold | met |
-| worst S11 in low power, 2.40 to 2.48 GHz | at most -10 dB | -12.4 dB | ff | met |
-| NF in low power with the picked code | at most 6 dB | 5.40 dB | ss | met |
-| least k and greatest abs(delta) in low power, codes 0, 8, 15 | above 1, below 1 | 3.23, 0.990 | ff, ss | met |
+| supply current in sleep | at most 1 uA | 0.067 uA | tt | met |
+| the same at ff, 85 C, 1.98 V, test_en low and high | at most 10 uA | 0.990 uA | test_en high | met |
+| wake time, current within 2 % and gain within 0.5 dB | at most 1 us | 685 ns | ff | met |
+| S21 in low power with the picked code | at least 10 dB | 10.96 dB | ss | met |
+| worst S11 in low power, 2.40 to 2.48 GHz | at most -10 dB | -12.3 dB | ff | met |
+| NF in low power with the picked code | at most 6 dB | 5.43 dB | ss | met |
+| least k and greatest abs(delta) in low power, codes 0, 8, 15 | above 1, below 1 | 3.34, 0.986 | ff, ss | met |
 | supply power in low power, code 8 | at most 8 mW | 7.91 mW | tt | met |
-| vds of M1 in low power at codes 0 and 15 | at least 0.35 V | 0.376 V | ss, code 15 | met |
-| the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.359 V | code 15 | met |
+| vds of M1 in low power at codes 0 and 15 | at least 0.35 V | 0.375 V | ss, code 15 | met |
+| the same at ff, 85 C, 1.62 V | at least 0.35 V | 0.358 V | code 15 | met |
 | model NF less .noise | within 0.05 dB | +0.011 dB | ss | met |
 | largest step of the model's S21 | at most 0.5 dB | 0.31 dB | ss_cold | met |
-| model S21 less transistors at codes 3 and 12 | within 0.5 dB | -0.0010 dB | ss | met |
-| model S21 less transistors in low power, code 8 | within 0.5 dB | -0.0006 dB | tt | met |
+| model S21 less transistors at codes 3 and 12 | within 0.5 dB | -0.0019 dB | tt | met |
+| model S21 less transistors in low power, code 8 | within 0.5 dB | -0.0012 dB | tt | met |
 | largest step of the model's S21 in low power | at most 0.5 dB | 0.41 dB | ss_cold | met |
-| S21 at code 8, 10 mismatch samples | at least 10 dB | 13.99 dB | tt | met |
-| mean less and plus 3 sigma of the same | 13.33 to 15.84 dB | 13.80 to 14.66 dB | tt | met |
-| smallest and largest dac step, 10 samples | 0.5 to 1.5 LSB | 0.88, 1.21 LSB | tt | met |
-| k and abs(delta) with test_en high, code 8 | above 1, below 1 | 2.53, 0.990 | ff, ss | met |
-| change of S21 with test_en high | within 0.2 dB | +0.002 dB | ss_cold | met |
-| f_k at every corner (stretch) | at most 2.4 GHz | 2.70 GHz | ff | missed, gates nothing |
-| f_k at the low-power operating point (stretch) | at most 2.4 GHz | 2.32 GHz | tt | met |
-| supply power in low power at every corner (stretch) | at most 8 mW | 7.93 mW | ff | met |
-| supply power at tt, 10 mismatch samples (stretch) | at most 15 mW | 15.80 mW | tt | missed, 5 of 10 samples above |
+| S21 at code 8, 10 mismatch samples | at least 10 dB | 13.87 dB | tt | met |
+| mean less and plus 3 sigma of the same | 13.39 to 15.84 dB | 13.77 to 14.56 dB | tt | met |
+| smallest and largest dac step, 10 samples | 0.5 to 1.5 LSB | 0.93, 1.16 LSB | tt | met |
+| k and abs(delta) with test_en high, code 8 | above 1, below 1 | 2.68, 0.986 | ff, ss | met |
+| change of S21 with test_en high | within 0.2 dB | +0.007 dB | ss_cold | met |
+| f_k at every corner (stretch) | at most 2.4 GHz | 2.75 GHz | ff | missed, gates nothing |
+| f_k at the low-power operating point (stretch) | at most 2.4 GHz | 2.36 GHz | tt | met |
+| supply power in low power at every corner (stretch) | at most 8 mW | 7.94 mW | ff | met |
+| supply power at tt, 10 mismatch samples (stretch) | at most 15 mW | 15.01 mW | tt | missed, 1 of 10 samples above |
 
-The trim procedure picks code 8 at tt, ss and ss_cold and code 11 at ff. f_k
-of the bare M1 is held to 2.4 GHz at tt, where the specification states it.
-At ff (res low, -40 C) it reads 2.70 GHz, while the amplifier's least k there
-is above 2. Supply power at tt is 14.88 mW on the nominal die and 14.23 to
-15.80 mW over 10 mismatch samples (sigma 0.51 mW), which includes the
-mismatch of the bench's ibias mirror (0.34 mW sigma with an ideal source). The specification bounds
+The trim procedure picks code 8 at tt, code 7 at ss and ss_cold and code 12
+at ff. f_k of the bare M1 is held to 2.4 GHz at tt, where the specification
+states it. At ff (res low, -40 C) it reads 2.75 GHz, while the amplifier's
+least k there is above 2. Supply power at tt is 14.88 mW on the nominal die
+and 13.58 to 15.01 mW over 10 mismatch samples (sigma 0.41 mW), which
+includes the mismatch of the bench's ibias mirror. The specification bounds
 the typical die, and the NF rows cannot give up the current (datasheet,
 section Electrical characteristics). The model's IIP3 keeps only the core's
 own third-order term (the notes Model, section Third-order intercept).
@@ -204,19 +205,19 @@ follows vg.
 |---|---|---|---|---|---|
 | supply current, code 8 | high sensitivity | 8.27 mA | 8.98 mA | 6.49 mA | 7.51 mA |
 | | low power | 4.39 mA | 4.76 mA | 3.46 mA | 4.01 mA |
-| S21, picked code | high sensitivity | 14.19 dB | 14.11 dB | 14.26 dB | 14.86 dB |
-| | low power | 11.25 dB | 11.08 dB | 11.05 dB | 12.51 dB |
-| worst S11, 2.40 to 2.48 GHz | high sensitivity | -15.0 dB | -16.6 dB | -15.8 dB | -13.9 dB |
-| | low power | -13.3 dB | -15.2 dB | -14.0 dB | -12.4 dB |
-| NF, picked code | high sensitivity | 3.50 dB | 4.48 dB | 3.05 dB | 2.29 dB |
-| | low power | 4.29 dB | 5.40 dB | 3.76 dB | 2.75 dB |
-| least k, codes 0, 8, 15 | high sensitivity | 2.54 | 2.72 | 2.35 | 2.27 |
-| | low power | 3.99 | 4.68 | 3.95 | 3.23 |
-| supply current | sleep | 0.066 uA | 0.098 uA | 0.050 uA | 0.046 uA |
-| wake time | sleep | 211 ns | 169 ns | 303 ns | 705 ns |
+| S21, picked code | high sensitivity | 14.25 dB | 14.05 dB | 14.24 dB | 14.97 dB |
+| | low power | 11.30 dB | 10.96 dB | 10.98 dB | 12.67 dB |
+| worst S11, 2.40 to 2.48 GHz | high sensitivity | -14.8 dB | -16.3 dB | -15.5 dB | -13.7 dB |
+| | low power | -13.2 dB | -14.9 dB | -13.8 dB | -12.3 dB |
+| NF, picked code | high sensitivity | 3.48 dB | 4.48 dB | 3.04 dB | 2.26 dB |
+| | low power | 4.25 dB | 5.43 dB | 3.77 dB | 2.71 dB |
+| least k, codes 0, 8, 15 | high sensitivity | 2.78 | 2.97 | 2.64 | 2.44 |
+| | low power | 4.28 | 4.97 | 4.28 | 3.34 |
+| supply current | sleep | 0.067 uA | 0.102 uA | 0.050 uA | 0.046 uA |
+| wake time | sleep | 211 ns | 166 ns | 295 ns | 685 ns |
 
 The table is from the same CI run. At ff, 85 C and 1.98 V the sleep current
-is 0.78 uA with test_en low and 0.86 uA with it high. The sleep current at
+is 0.81 uA with test_en low and 0.99 uA with it high. The sleep current at
 ss, ss_cold and ff and the wake time come from the sleep bench's wake runs,
 whose only judged figure there is the wake time. The datasheet's section
 Modes gives the same table and the curves of both modes.
@@ -225,7 +226,7 @@ Modes gives the same table and the curves of both modes.
 
 | File | Contents |
 |---|---|
-| spice/lna_cascode.sp | M1 and the low-vt cascode M2, 72 fingers of 12.865/0.15 um each, one instance per finger; typed out by spice/lna_cascode.py |
+| spice/lna_cascode.sp | M1 and the low-vt cascode M2, 72 fingers of 12.75/0.15 um each, one instance per finger; typed out by spice/lna_cascode.py |
 | spice/lna_bias.sp | ibias mirror with its sleep switch and low-power units, wide-swing replica at 1:36, vcas branch, detector sinks, sleep pull-downs |
 | spice/lna_dac.sp | 4-bit dac of pmos units with its switch inverters |
 | spice/lna_core.sp | the three above, the drawn core |
@@ -239,11 +240,11 @@ Modes gives the same table and the curves of both modes.
 | rtl/lna_ctrl.sv | the serial register lna_ctrl, SystemVerilog |
 | flow/config.mk, flow/lna_ctrl.sdc | lna_ctrl's setup and constraints for the stock OpenROAD flow on sky130hd |
 
-M1's gate resistance is the poly of 72 fingers of 12.865 um contacted at one
-end, 48.2 ohm/sq times 12.865/(3 x 0.15) over 72, or 19.14 ohm, plus the drawn
+M1's gate resistance is the poly of 72 fingers of 12.75 um contacted at one
+end, 48.2 ohm/sq times 12.75/(3 x 0.15) over 72, or 18.97 ohm, plus the drawn
 gate path of two poly contacts a finger, the head poly, li, vias and the g1
-bus (2.16 ohm), 21.30 ohm in all. It is a res_generic_po, so it follows the
-res corner and makes noise. M2's gate is contacted at both ends, 6.41 ohm with
+bus (2.16 ohm), 21.13 ohm in all. It is a res_generic_po, so it follows the
+res corner and makes noise. M2's gate is contacted at both ends, 6.37 ohm with
 its paths. The s and d wiring of the core (0.260 and 0.373 ohm, counted in
 the notes Layout) are first-metal resistors of the kit in the top level.
 
@@ -265,8 +266,8 @@ than 100 ns leaves the switch open, and the gate then settles through Rb
 alone in about 0.7 us. So does a supply that falls to 0 V and returns within
 tens of microseconds: the timer's capacitor can discharge only through rpor
 into sleep_b, which the sleep inverter's pmos clamps to its well, so it keeps
-its charge and the switch stays open. The 680 ns of the start-up row are
-then missed at tt and ss_cold.
+its charge and the switch stays open. The 680 ns of the start-up row
+are then missed at tt and ss_cold.
 
 ## Layout
 
@@ -299,20 +300,35 @@ cross-check).
 ## Trim procedure
 
 At 27 C and 1.8 V, with test_en high and test_sel at 0, the tester reads atest
-for each code with the tone off and then with -30 dBm at 2.44 GHz. The shift is
-converted to the gain at rfout by the detector law shift = U_T ln I0(c A / U_T)
-with one detector constant c = 0.5505 for every process, and the code nearest
-G_typ = 14.174 dB is taken (of two codes equally near, the lower). Both
-constants are in `lna/procedure.py` with the runs that made them: c from the
-detect bench at tt with `--samples 0`, in the procedure's own windows, and
-G_typ as the procedure's own reading at code 8 from the trim bench at tt, both
-on the extracted core with the counted wiring. The code
-is then held over supply and temperature.
+for each code with the tone off and then with -30 dBm at 2.44 GHz. atest is
+read once it has settled, from 125 ns after the tone starts: there it lies
+within 0.001 dB of its level 500 ns after the tone, and a later read gives the
+same gain. The shift is converted to the gain at rfout by the detector law
+shift = U_T ln I0(c A / U_T) with one detector constant c = 0.4933 for every
+process, and the code nearest G_typ = 14.230 dB is taken (of two codes equally
+near, the lower). Both constants are in `lna/procedure.py` with the runs that
+made them: c from the detect bench at tt with `--samples 0` and G_typ as the
+procedure's own reading at code 8 from the trim bench at tt, both read 125 to
+150 ns after the tone starts on the extracted core with the counted wiring,
+and in the trim bench with ibias at its documented 20 uA. The code is then
+held over supply and temperature.
+
+The read's own noise, from `.noise` at atest with the tone off over 0.1 Hz to
+1 kHz, is 0.046 dB at one sigma for a tone-on less tone-off pair. Over 90 % of
+it at 1 Hz is the flicker noise of the pmos units of the ibias mirror's diode
+and of the vb source, which vb carries as a current times its resistor. A
+noisy read can therefore move a pick by one code, and the trim bench prints NF
+at the code below the picked one beside NF at the picked code. In the CI run
+of the Results the ss die's read at code 7 lies 0.015 dB above G_typ and
+0.074 dB inside the midpoint to code 6. NF at ss is 4.48 dB with code 7 and
+4.53 dB with code 6, so a read about 0.07 dB high (1.6 sigma) moves the ss die
+to a code where NF misses 4.5 dB; with the read's noise drawn independently
+for every code, a calculation puts 1.4 % of nominal ss dies there.
 
 The trim bench checks the reading against sp. At the picked code, the read
 gain less S21 from an sp run on the same process at 27 C and 1.8 V must lie
 within 0.5 dB at every corner (own row trim_read_error). In the CI run of the
-Results it lies between -0.090 dB (ss) and +0.044 dB (ff).
+Results it lies between -0.061 dB (ff) and +0.009 dB (ss).
 
 ## Use
 
@@ -372,16 +388,20 @@ follows `make test`, and without both runs it stops and asks for `make test`.
 
 `signoff/pending`, which CI prints, is empty: every row, cell and fault of the
 specification is built and met. Four stretch rows are missed and gate
-nothing: NF at tt (3.50 dB against 3 dB), NF with M1 as one instance (4.64 dB
-at ss), f_k at ff (2.70 GHz) and supply power over 10 mismatch samples at tt
-(up to 15.80 mW, with the bench's ibias mirror drawing its own mismatch). The extraction carries no wiring resistance. The s and d
-paths are carried as the hand count of the layout notes (0.260 and
-0.373 ohm), and a scratch extraction with resistance reads 0.588 and
-0.788 ohm, for NF at ss 0.11 dB higher (Layout, section Resistance
-cross-check). lna_det, lna_detref, lna_mux and lna_startup are still
-schematics, and are drawn in the next issue.
+nothing: NF at tt (3.48 dB against 3 dB), NF with M1 as one instance (4.60 dB
+at ss), f_k at ff (2.75 GHz) and supply power over 10 mismatch samples at tt
+(up to 15.01 mW, with the bench's ibias mirror drawing its own mismatch). NF
+at ss holds for the code that the procedure picks on the nominal ss die
+(4.48 dB, code 7), but not one code lower (4.53 dB, code 6), which the read's
+own noise gives to about 1.4 % of such dies (section Trim procedure). The
+extraction carries no wiring resistance. The s and d paths are carried as
+the hand count of the layout notes (0.260 and 0.373 ohm), and a scratch
+extraction with resistance on the drawing before the last change of finger
+width reads 0.588 and 0.788 ohm, for NF at ss 0.11 dB higher (Layout, section
+Resistance cross-check). lna_det, lna_detref, lna_mux and lna_startup are
+still schematics.
 
-CI took 73 minutes on this machine, against the aim of 30: the procedure's
+CI took 62 minutes on this machine, against the aim of 30: the procedure's
 sixteen runs and the other benches are bound by memory traffic here (one code
 of the procedure took 114 s alone and 200 s with eight copies side by side),
 so the trim bench may run 60 minutes (design failures, section Trim bench past

@@ -9,17 +9,7 @@ from lna import detector, model, noise, stability
 from lna.bench import BIAS_AND_TRIM, NOISE_BODY, ROOT, SPARAMS_BODY, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
 from lna.printed import read_values, read_wrdata
-from lna.procedure import (
-    DETECTOR_CONSTANT,
-    G_TYP_DB,
-    PROCEDURE_TEMP_C,
-    PROCEDURE_VDD,
-    READ_END_NS,
-    READ_NS,
-    TONE_DBM,
-    TONE_OFF_READ_NS,
-    TONE_START_NS,
-)
+from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, RUN_NS, TONE_DBM, TONE_OFF_READ_NS, TONE_ON_READ_NS, TONE_START_NS
 
 TOP = ROOT / "spice" / "lna_top.sp"
 CODES = range(16)
@@ -243,10 +233,9 @@ xdetref test_en pbias vb vref vdd 0 lna_detref
 vtone rfout 0 dc 0 sin(0 {peak_v:.6g} {model.F0_HZ:g} {TONE_START_NS}n)
 .options method=trap reltol=1e-5
 .save v(vdet)"""
-    stop = TONE_START_NS + READ_END_NS
-    control = f"""tran 20p {stop}n 0 20p
+    control = f"""tran 20p {RUN_NS}n 0 20p
 meas tran tone_off avg v(vdet) from={TONE_OFF_READ_NS[0]}n to={TONE_OFF_READ_NS[1]}n
-meas tran tone_on avg v(vdet) from={stop - READ_NS}n to={stop}n
+meas tran tone_on avg v(vdet) from={TONE_ON_READ_NS[0]}n to={TONE_ON_READ_NS[1]}n
 print tone_off tone_on > detector.txt"""
     return block_deck("model: detector shift for a tone at rfout", body, control, temp_c=PROCEDURE_TEMP_C, vdd=PROCEDURE_VDD)
 

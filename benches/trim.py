@@ -4,17 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from lna import detector, noise, stability, trim
 from lna.bench import NOISE_BODY, SPARAMS_BODY, corner_temp_c, deck, ngspice, run_folder, run_script
 from lna.errors import MeasurementError
-from lna.procedure import (
-    DETECTOR_CONSTANT,
-    G_TYP_DB,
-    PROCEDURE_TEMP_C,
-    PROCEDURE_VDD,
-    READ_END_NS,
-    READ_NS,
-    TONE_DBM,
-    TONE_OFF_READ_NS,
-    TONE_START_NS,
-)
+from lna.procedure import DETECTOR_CONSTANT, G_TYP_DB, PROCEDURE_TEMP_C, PROCEDURE_VDD, RUN_NS, TONE_DBM, TONE_OFF_READ_NS, TONE_ON_READ_NS, TONE_START_NS
 
 # the codes run as this many single-thread ngspice runs side by side, a block of codes each
 WORKERS = 4
@@ -26,7 +16,6 @@ IBIAS = "ibias_documented"
 # production procedure: per code, tone off then tone on, read at atest once settled
 def procedure_deck(codes, vref):
     emf = 2 * detector.incident_peak(TONE_DBM)
-    stop = TONE_START_NS + READ_END_NS
     body = f"""vtest_en test_en 0 {{vdd}}
 vtone src 0 dc 0 sin(0 {emf:.6g} 2.44e9 {TONE_START_NS}n)
 rsource src rfin 50
@@ -37,9 +26,9 @@ rload rfout 0 50
 while code_value < {codes[-1] + 1}
   alterparam code = $&code_value
   reset
-  tran 20p {stop}n 0 20p
+  tran 20p {RUN_NS}n 0 20p
   meas tran tone_off avg v(atest) from={TONE_OFF_READ_NS[0]}n to={TONE_OFF_READ_NS[1]}n
-  meas tran tone_on avg v(atest) from={stop - READ_NS}n to={stop}n
+  meas tran tone_on avg v(atest) from={TONE_ON_READ_NS[0]}n to={TONE_ON_READ_NS[1]}n
   let shift_uv = (tone_on - tone_off)*1e6
   let points = length(time)
   echo "reading $&code_value $&tone_off $&shift_uv $&points"

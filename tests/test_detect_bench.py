@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from lna import detector
-from lna.procedure import DETECTOR_CONSTANT, READ_END_NS, READ_NS, TONE_DBM, TONE_OFF_READ_NS, TONE_START_NS
+from lna.procedure import DETECTOR_CONSTANT, RUN_NS, TONE_DBM, TONE_OFF_READ_NS, TONE_ON_READ_NS, TONE_START_NS
 
 ROOT = Path(__file__).parent.parent
 
@@ -93,9 +93,9 @@ def test_no_tone_at_rfout_fails(tmp_path):
 
 def test_deck_reads_in_the_procedure_windows():
     deck = (ROOT / "benches" / "detect.sp").read_text()
-    stop = TONE_START_NS + READ_END_NS
+    on_from, on_to = TONE_ON_READ_NS
     assert f"sin(0 {{emf}} {{f0}} {TONE_START_NS}n)" in deck
-    assert f".tran 20p {stop}n 0 20p" in deck
+    assert f".tran 20p {RUN_NS}n 0 20p" in deck
     assert f"meas tran tone_off avg v(atest) from={TONE_OFF_READ_NS[0]}n to={TONE_OFF_READ_NS[1]}n" in deck
-    assert f"meas tran tone_on avg v(atest) from={stop - READ_NS}n to={stop}n" in deck
-    assert f"meas tran rfout_pp pp v(rfout) from={stop - READ_NS}n to={stop}n" in deck
+    assert f"meas tran tone_on avg v(atest) from={on_from}n to={on_to}n" in deck
+    assert f"meas tran rfout_pp pp v(rfout) from={on_from}n to={on_to}n" in deck

@@ -12,9 +12,8 @@ xmref nref nref 0 0 sky130_fd_pr__nfet_01v8 l=4 w=32 nf=2 ad=4.64 as=9.28 pd=34.
 xmout ibias nref 0 0 sky130_fd_pr__nfet_01v8 l=4 w=32 nf=2 ad=4.64 as=9.28 pd=34.32 ps=68.64
 .ends ibias_source
 
-* the documented current itself, sunk at the pin. The trim procedure never
-* opens the sleep switch, and the mirror above sinks 0.3 percent less than
-* this on the ss die at 27 C
+* the documented current itself, sunk at the pin, for the trim procedure,
+* which never opens the sleep switch
 .subckt ibias_documented ibias alpha=0.76
 bibias ibias 0 i={20u*pow((temper+273.15)/300, alpha)}
 .ends ibias_documented

@@ -102,7 +102,7 @@ def main():
     print(f"step_max_db = {result.largest_step_db:.4f}")
 
     # picked code at the corner, at the procedure's temperature and supply on the corner's process, and in low power
-    # and the code below it, which a read one step low would pick
+    # and the code below it, which a read that lies high would pick
     below = max(result.code - 1, trim.CODES[0])
     with ThreadPoolExecutor(max_workers=6) as pool:
         trimmed = pool.submit(sparams, "trimmed", "s-parameters with the picked code", result.code)

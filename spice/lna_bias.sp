@@ -40,8 +40,7 @@ xm2c vcas vcas xc vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=104 nf=8 ad=15.08 as=
 xrc xc xk vss sky130_fd_pr__res_high_po w=2.85 l=1.01
 xmk xk xk vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
-* detector bias: 10 uA into an nmos diode, mirrored at 1:3 into one sink per follower.
-* 30 uA a follower settles the test pin within the procedure's read
+* detector bias: 10 uA into an nmos diode, mirrored at 1:3 so that each follower settles within the read
 xpd nd0 pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpden nd test_en_b nd0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

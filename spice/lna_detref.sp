@@ -2,14 +2,12 @@
 
 .subckt lna_detref test_en pbias vb vref vdd vss
 
-* enable inverter, minimum size, as test_en does not change while the detector is read
+* enable inverter
 Xminvn test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * enable inverter, twice the nmos width for a balanced edge
 Xminvp test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* the source's and cascode's gates reach the mirror's gate only in the test mode. Their 0.7 pF
-* on pbias slowed the mirror at power-up, so a transmission gate ties them to pbias while test_en
-* is high and a pull-up holds them at vdd while it is low
+* source gates on pbias in the test mode only, since their 0.7 pF slowed the mirror at power-up
 Xmtien pgate test_en pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmtiep pgate test_en_b pbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmgoff pgate test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,22 +16,20 @@ Xmgoff pgate test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=
 * vb is the replica's vgs over an ibias-derived current in a kit resistor, not a share of the supply,
 * so the follower sources move with vdd only through the followers' own output conductance
 
-* source, eighteen units of the mirror, 60 uA at 27 C, so that vb's own resistance is near
-* 7 kohm and the followers' gates settle soon after the tone's onset; off in sleep with the mirror
+* source, eighteen units (60 uA), so that vb sits near 7 kohm and the gates settle fast
 Xmsrc src pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 
 * cascode, the source's width at minimum length, so its vsg sits 0.22 to 0.35 V under the
 * mirror diode's and leaves the source saturated
 Xmcas cas pgate src vdd sky130_fd_pr__pfet_01v8 L=0.15 W=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 
-* header, 24 um drops under 50 mV at 27 C and leaks well under a nanoampere when off
+* header, under 50 mV at 27 C
 Xmhead vb test_en_b cas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* replica, twice the follower at twice its current, so the two vgs match
+* replica, twice the follower at twice its current
 Xmrep vb vb rep vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=26.1 as=27.55 pd=190.4 ps=201
 
-* level, about 6.3 kohm puts the follower sources near 0.4 V at 27 C and keeps vb low enough
-* for the cascode to stay saturated at ss, 85 C and 1.62 V (0.15 V across it)
+* level, about 6.3 kohm, follower sources near 0.4 V and 0.15 V across the cascode at ss, 85 C
 Xrset rep vss vss sky130_fd_pr__res_high_po W=0.35 L=5.55
 
 * pull-down, minimum size because it only holds vb and the tap gates at vss when test_en is low
